@@ -1,0 +1,38 @@
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all logic cdac test conversion budget clean
+
+all: logic cdac
+
+# logic mapped to sky130_fd_sc_hd, then written as SPICE
+logic: build/logic/sar_logic.spice
+
+build/logic/sar_logic.json: rtl/sar_logic.sv flow/synth.ys
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -s flow/synth.ys
+
+build/logic/sar_logic.spice: build/logic/sar_logic.json naiad/netlist.py
+	$(PYTHON) -m naiad.netlist $< $@
+
+# the committed copies are refreshed from a fresh build
+spice/sar_logic.spice: build/logic/sar_logic.spice
+	cp $< $@
+
+cdac: build/cdac/cdac.spice
+
+build/cdac/cdac.spice: naiad/cdac_writer.py
+	mkdir -p build/cdac
+	$(PYTHON) -m naiad.cdac_writer $@
+
+budget:
+	$(PYTHON) -m naiad.budget
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+conversion:
+	signoff sim signoff/naiad.toml conversion --corner tt
+
+clean:
+	rm -rf build

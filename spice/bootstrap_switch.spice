@@ -1,0 +1,68 @@
+* bootstrap_switch: constant-VGS bootstrapped sampling switch, one side
+
+.subckt bootstrap_switch vin vout trk dbl vdd vss
+
+* phase inverters
+* 2/4 um drives the discharge device and the dummy within about 0.3 ns
+XMtrkn trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtrkp trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum inverters, only a delay
+XMd1n trk_d1 trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd1p trk_d1 trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMd2n trk_late trk_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd2p trk_late trk_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* bottom-plate ground enable
+* grd is trk_b delayed by two inverters, so the bottom plate of C3 is grounded
+* only after the main gate has gone down at hold.
+XMgn grd trk_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgp grd trk_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* pump clock buffers
+* 1/2 um holds the pump capacitor drive against the doubler kick
+XMdbn dbl_b dbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdbp dbl_b dbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdan dbl_a dbl_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdap dbl_a dbl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clock doubler
+* small pair, it only charges the precharge gate
+XMx1 vdd pump_b pump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMx2 vdd pump pump_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pump capacitors set Cr near 0.8 against the node parasitics
+XC1 pump dbl_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC2 pump_b dbl_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* precharge of C3
+* 1 um charges C3 to vdd within one pump half cycle
+XMpre vdd pump top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottom-plate ground, 1 um for the same reason
+XMbot bot grd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost capacitor
+* 12 x 12 um gives k near 0.88 against about 40 fF of gate and junction
+XC3 top bot sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* C3 across gate and source while tracking
+* 2 um lifts the bottom plate to vin within a few ns
+XMin vin gate bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* n-well on the boosted top plate
+XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* start and keep the top switch on, small gates only
+XMstart ctl trk bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkeep ctl gate bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMoff ctl trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate discharge
+* lvt shield keeps the discharge device under vdd while the gate is boosted
+XMshield gate vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um pulls the main gate through threshold in well under 1 ns
+XMdis dis trk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* main switch
+* 10 um gives Ron near 100 ohm at k*vdd of drive
+XMmain vin gate vout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half-width dummy, channel shorted to the top plate
+XMdummy vout trk_b vout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.ends bootstrap_switch
