@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic cdac test conversion budget clean
+.PHONY: all logic cdac test check signoff conversion budget clean clean-logic
 
 all: logic cdac
 
@@ -31,8 +31,19 @@ budget:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the test command: unit tests, then every configuration in signoff/
+check: test signoff
+
+signoff: all
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config; \
+	done
+
 conversion:
 	signoff sim signoff/naiad.toml conversion --corner tt
+
+clean-logic:
+	rm -rf build/logic build/cdac
 
 clean:
 	rm -rf build

@@ -50,7 +50,7 @@ let step_ratio = (before - after)/(1.2/2)
 meas tran lsb_before find vdiff at=199n
 meas tran lsb_after find vdiff at=315n
 let err9 = abs(vdiff - lsb_after)
-meas tran lsb_last when err9=0.2m cross=last from=200n to=315n
+meas tran lsb_last when err9=1.171875m cross=last from=200n to=315n
 let step9_settle_ns = (lsb_last - 200n)*1e9
 let step9_lsb = (lsb_before - lsb_after)/lsb
 meas tran vref_rest find v(vref) at=39n

@@ -6,17 +6,27 @@
 * 2/4 um drives the discharge device and the dummy within about 0.3 ns
 XMtrkn trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtrkp trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum inverters, only a delay
+* delay pair, about 0.4 ns from the MIM load on trk_d1
+* A long-channel inverter was tried here first and its channel capacitance
+* kicked trk_d1 0.6 V past the rail, so the delay comes from a capacitor.
 XMd1n trk_d1 trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMd1p trk_d1 trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMd2n trk_late trk_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd2p trk_late trk_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCdelay trk_d1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 1/2 um holds trk_late against the kick from grd
+XMd2n trk_late trk_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2p trk_late trk_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom-plate ground enable
-* grd is trk_b delayed by two inverters, so the bottom plate of C3 is grounded
-* only after the main gate has gone down at hold.
-XMgn grd trk_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMgp grd trk_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* grd = NAND(trk, trk_late) rises with trk at hold, so C3 is pulled down while
+* the gate is discharged and the top switch never sees more than about vdd.
+* At track it falls only after trk_late, so the bottom plate stays grounded
+* while the top switch dumps C3 charge into the gate.
+* trk device at the bottom of the stack, so grd_mid never floats at ground
+* while grd is pulled up
+XMg1n grd trk_late grd_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMg2n grd_mid trk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMg1p grd trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMg2p grd trk_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * pump clock buffers
 * 1/2 um holds the pump capacitor drive against the doubler kick
@@ -29,15 +39,18 @@ XMdap dbl_a dbl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * small pair, it only charges the precharge gate
 XMx1 vdd pump_b pump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMx2 vdd pump pump_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* pump capacitors set Cr near 0.8 against the node parasitics
+* pump capacitors with a MIM load on each node, Cr = 53/(53 + 9 + 3) = 0.81,
+* so the boost is set by a MIM ratio and not by device parasitics
 XC1 pump dbl_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC2 pump_b dbl_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCl1 pump vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCl2 pump_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * precharge of C3
-* 1 um charges C3 to vdd within one pump half cycle
-XMpre vdd pump top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bottom-plate ground, 1 um for the same reason
-XMbot bot grd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt and 1 um charge C3 to vdd within one pump half cycle at ss_cold
+XMpre vdd pump top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottom-plate ground, 8 um holds it within about 30 mV of vss while the gate charges
+XMbot bot grd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * boost capacitor
 * 12 x 12 um gives k near 0.88 against about 40 fF of gate and junction
@@ -51,7 +64,7 @@ XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * start and keep the top switch on, small gates only
 XMstart ctl trk bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMkeep ctl gate bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMoff ctl trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMoff ctl trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate discharge
 * lvt shield keeps the discharge device under vdd while the gate is boosted

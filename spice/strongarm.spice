@@ -33,28 +33,51 @@ XM10 dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * reset of dn
 XM11 dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* SR latch, q = nand(op, qb) and qb = nand(on, q)
-* op falls when inp wins, so it sets q. Both latch nodes sit high in reset, which holds q.
-* NAND pull-down stacks
-* The latch nodes drive the lower devices, whose sources sit on vss. Their gate
-* load is then the same for either stored state, which keeps the old decision
-* out of the next one.
+* latch node buffers
+* The first inverter gives op and on the same gate load for either stored state,
+* so the old decision leaves no offset in the next one. Minimum size, as its load is
+* one inverter.
+XM12 opb op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PMOS at twice the NMOS width for a mid-rail threshold
+XM13 opb op vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* second inverter, drives one NAND
+XM14 sb opb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PMOS of the second inverter
+XM15 sb opb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* on side, matches XM12
+XM16 onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* matches XM13
+XM17 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* matches XM14
+XM18 rb onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* matches XM15
+XM19 rb onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* SR latch, q = nand(sb, qb) and qb = nand(rb, q)
+* sb follows op, which falls when inp wins, so it sets q. Both sit high in reset, which holds q.
 * 0.84 um per series device keeps the stack near a 0.42 um single NMOS
-XM12 q qb sq vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* lower device of the q stack
-XM13 sq op vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* pull-up from op
+XM20 q qb sq vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* lower device of the q stack, set input
+XM21 sq sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* mid-node tie
+* A repeated decision turns the lower device off under a floating mid node, and its
+* channel charge pulls that node under vss, so the upper device sees more than 2 V
+* at ff_hot. This PMOS ties the mid node to q while sb is low. Minimum size.
+XM22 sq sb q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up from sb
 * NMOS width, because each pull-up acts alone against two NMOS in series
-XM14 q op vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM23 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * pull-up from qb
-XM15 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* qb stack, matches XM12
-XM16 qb q sqb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* lower device of the qb stack
-XM17 sqb on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* pull-up from on
-XM18 qb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM24 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* qb stack, matches XM20
+XM25 qb q sqb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* lower device of the qb stack, reset input
+XM26 sqb rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* mid-node tie, matches XM22
+XM27 sqb rb qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up from rb
+XM28 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * pull-up from q
-XM19 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM29 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .ends strongarm

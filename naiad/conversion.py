@@ -1,0 +1,73 @@
+"""Conversion bench: the eight DC levels on transistors, one ngspice run each, side by side."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from naiad import levels, runner
+
+FRAMES = 1
+BITS = [f"code{k}" for k in range(9, -1, -1)]
+
+
+def control(stop_ns):
+    period = runner.CLOCK_PERIOD
+    frame = runner.CYCLES_PER_FRAME * period
+    # the last frame, from its track cycle to its last decision
+    end = stop_ns * 1e-9 - 2 * period
+    begin = end - frame
+    return f"""wrdata codes.txt v(eoc) {' '.join(f'v({bit})' for bit in BITS)}
+meas tran supply_avg avg i(vdd) from={begin:.4e} to={end:.4e}
+meas tran reference_avg avg i(vref) from={begin:.4e} to={end:.4e}"""
+
+
+def read_power(log, vdd, vref):
+    values = {}
+    for line in log.splitlines():
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0] in ("supply_avg", "reference_avg"):
+            values[parts[0]] = float(parts[2])
+    if len(values) != 2:
+        raise runner.RunError("power measures missing")
+    return -(values["supply_avg"] * vdd + values["reference_avg"] * vref) * 1e6
+
+
+def main():
+    env = runner.environment()
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    base = Path(env["dir"])
+    jobs = []
+    for index, level in enumerate(levels.LEVELS):
+        text, stop = runner.deck(env, level, FRAMES, ["v(eoc)", *(f"v({b})" for b in BITS), "i(vdd)", "i(vref)"], "")
+        text = text.replace("\n.endc", "\n" + control(stop) + "\n.endc")
+        jobs.append((base / f"level{index}", text))
+    seconds = runner.run_all(jobs, minutes=25)
+
+    codes = {}
+    powers = []
+    for (folder, _), level in zip(jobs, levels.LEVELS):
+        time_axis, table = runner.read_table(folder / "codes.txt", 1 + len(BITS))
+        found = runner.codes_at_eoc(time_axis, table[:, 0], table[:, 1:], vdd)
+        if len(found) < FRAMES:
+            raise runner.RunError(f"{folder.name}: {len(found)} codes for {FRAMES} frames")
+        codes[level] = found[-1]
+        powers.append(read_power((folder / "run.log").read_text(), vdd, vref))
+        print(f"level {level:+.6f} V: codes {found}, ideal {levels.ideal_code(level):.1f}")
+
+    result = levels.figures(codes)
+    for level, error in zip(levels.LEVELS, result["errors_lsb"]):
+        print(f"level {level:+.6f} V: endpoint-corrected error {error:+.2f} LSB")
+    print(f"CPU time of the eight runs: {seconds / 60:.2f} min")
+    print(f"level_error_lsb = {result['level_error_lsb']:.4f}")
+    print(f"offset_lsb = {result['offset_lsb']:.4f}")
+    print(f"gain_error_pct = {result['gain_error_pct']:.4f}")
+    print(f"power_uw = {max(powers):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (runner.RunError, levels.LevelError, OSError, ValueError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        sys.exit(1)

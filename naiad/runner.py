@@ -1,0 +1,176 @@
+"""Whole-ADC transistor runs for the command benches."""
+
+import os
+import re
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+PARENTS = ("spice/naiad_adc.spice", "spice/comparator.spice")
+CLOCK_PERIOD = 1 / 6e6
+CYCLES_PER_FRAME = 12
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset filetype=binary\n"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def environment():
+    needed = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_CORNER")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise RunError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in needed}
+
+
+def parent_text(root="."):
+    """Subcircuits above the listed cells, without their includes of the cells."""
+    parts = []
+    for name in PARENTS:
+        text = Path(root, name).read_text()
+        parts.append(re.sub(r"(?im)^\.include\s.*$", "", text))
+    return "\n".join(parts)
+
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_cells(text, netlist):
+    """Definitions of the standard cells that `text` uses and the netlist lacks."""
+    have = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+    wanted = set(re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", text)) - {name.lower() for name in have} - have
+    if not wanted:
+        return ""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS).read_text()
+    found = []
+    for name in sorted(wanted):
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library)
+        if not match:
+            raise RunError(f"standard cell {name} is not in the kit")
+        found.append(match[0])
+    return "\n".join(found)
+
+
+def stimulus(vdd, vref, differential, frames, ramp=None):
+    """Supplies, clock, reset, start and the input of one run.
+
+    The clock and the digital inputs come from sources with 1 ns edges through
+    a standard-cell buffer, and the inputs through the 1 kohm source of the
+    specification. rst_n is held low for two cycles after power-up.
+    """
+    period = CLOCK_PERIOD * 1e9
+    reset_end = 2 * period + 0.25 * period
+    vip = 0.9 + differential / 2
+    vin = 0.9 - differential / 2
+    if ramp:
+        supply = f"Vdd vdd_src 0 pwl(0 0 {ramp}n {vdd})\nVbench vbench 0 pwl(0 0 {ramp}n {vdd})"
+        reset_end += ramp
+        clock_delay = 0
+    else:
+        supply = f"Vdd vdd_src 0 {vdd}\nVbench vbench 0 {vdd}"
+        clock_delay = 0
+    stop = reset_end + (frames * CYCLES_PER_FRAME + 3) * period
+    lines = f"""
+* supplies through their bench impedances
+{supply}
+Rdd vdd_src vdd 0.5
+Vss vss 0 0
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+
+* clock and controls
+Vclk clk_src 0 pulse(0 {vdd} {clock_delay + period / 2:.4f}n 1n 1n {period / 2 - 1:.4f}n {period:.4f}n)
+Vrst rst_src 0 pwl(0 0 {reset_end:.4f}n 0 {reset_end + 1:.4f}n {vdd})
+Vstart start_src 0 {vdd}
+Xbclk clk_src vss vss vbench vbench clk sky130_fd_sc_hd__buf_4
+Xbrst rst_src vss vss vbench vbench rst_n sky130_fd_sc_hd__buf_2
+Xbstart start_src vss vss vbench vbench start sky130_fd_sc_hd__buf_2
+
+* input through the 1 kohm source
+Vip vip_src 0 {vip:.6f}
+Vin vin_src 0 {vin:.6f}
+Rsp vip_src vip 1k
+Rsn vin_src vin 1k
+
+* device under test, outputs loaded by a register input each
+Xadc vip vin vref clk rst_n start code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss naiad_adc
+"""
+    for bit in range(10):
+        lines += f"Cl{bit} code{bit} vss 5f\n"
+    lines += "Cleoc eoc vss 5f\n"
+    return lines, stop
+
+
+def deck(env, differential, frames, saves, extra_control="", ramp=None, root="."):
+    text, stop = stimulus(float(env["vdd"]), float(env["vref"]), differential, frames, ramp)
+    parents = parent_text(root)
+    return f"""* naiad-sampler transistor run
+.include {env['header']}
+.include {env['netlist']}
+{kit_cells(parents + text, env['netlist'])}
+{parents}
+{text}
+.control
+save {' '.join(saves)}
+tran 5n {stop:.3f}n
+{extra_control}
+.endc
+.end
+""", stop
+
+
+def run_all(jobs, minutes):
+    """Run (folder, deck text) pairs side by side, one ngspice each; CPU seconds of all."""
+    processes = []
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    for folder, text in jobs:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "run.spice").write_text(text)
+        log = open(folder / "run.log", "w")
+        processes.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    failures = []
+    for folder, log, process in processes:
+        remaining = max(1.0, minutes * 60 - (time.monotonic() - start))
+        try:
+            code = process.wait(timeout=remaining)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            code = "time-out"
+        log.close()
+        text = (folder / "run.log").read_text(errors="replace")
+        if code != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+            failures.append(f"{folder.name}: exit {code}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if failures:
+        raise RunError("ngspice failed: " + "; ".join(failures))
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read_table(path, columns):
+    """wrdata output: time and value pairs for each vector; returns time and a (points, columns) array."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise RunError(f"{path}: expected {columns} vectors")
+    return data[:, 0], data[:, 1::2]
+
+
+def codes_at_eoc(time_axis, eoc, bits, vdd):
+    """Codes held after each rising eoc, read half a clock later (MSB first in `bits`)."""
+    high = eoc > vdd / 2
+    rising = np.nonzero(~high[:-1] & high[1:])[0]
+    codes = []
+    for index in rising:
+        when = time_axis[index] + CLOCK_PERIOD / 2
+        if when > time_axis[-1]:
+            continue
+        levels = [np.interp(when, time_axis, bit) for bit in bits.T]
+        if any(abs(level - vdd / 2) < vdd * 0.3 for level in levels):
+            raise RunError(f"a code bit is between the rails at {when * 1e9:.1f} ns")
+        codes.append(sum(1 << (len(levels) - 1 - k) for k, level in enumerate(levels) if level > vdd / 2))
+    return codes

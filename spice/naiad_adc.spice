@@ -1,0 +1,71 @@
+* naiad-sampler top level
+* The blocks below it are listed cells or included by the deck, so this file
+* includes none of them.
+
+.subckt naiad_adc vip vin vref clk rst_n start code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss
+
+* sampler
+Xsampler vip vin topp topn trk_buf dbl_buf vdd vss bootstrap_pair
+
+* capacitive DACs
+Xdacp topp pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pu9 vref vss cdac
+Xdacn topn na1 na2 na3 na4 na5 na6 na7 na8 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nu9 vref vss cdac
+Xdecap vref vss vref_decap
+
+* comparator
+Xcomparator topp topn cmp_buf cmp_out cmp_outb vdd vss comparator
+
+* SAR logic
+Xlogic clk rst_n start cmp_out trk cmp dbl pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 na8 na7 na6 na5 na4 na3 na2 na1 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 pu9 nu9 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss sar_logic
+
+* phase buffers
+* buf_4 for trk and dbl, each drives both switches of the pair
+Xbuf_trk trk vss vss vdd vdd trk_buf sky130_fd_sc_hd__buf_4
+Xbuf_dbl dbl vss vss vdd vdd dbl_buf sky130_fd_sc_hd__buf_4
+* buf_2 for the latch clock, one tail device and four reset gates
+Xbuf_cmp cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
+
+* estimated wire loads
+* top plates from the switch to the array, both sides alike
+Cw_topp topp vss 8f
+Cw_topn topn vss 8f
+Cw_trk trk_buf vss 20f
+Cw_dbl dbl_buf vss 20f
+Cw_cmp cmp_buf vss 15f
+Cw_cmp_out cmp_out vss 5f
+Cw_cmp_outb cmp_outb vss 2f
+Cw_pa1 pa1 vss 6f
+Cw_pa2 pa2 vss 6f
+Cw_pa3 pa3 vss 6f
+Cw_pa4 pa4 vss 6f
+Cw_pa5 pa5 vss 6f
+Cw_pa6 pa6 vss 6f
+Cw_pa7 pa7 vss 6f
+Cw_pa8 pa8 vss 6f
+Cw_pb1 pb1 vss 6f
+Cw_pb2 pb2 vss 6f
+Cw_pb3 pb3 vss 6f
+Cw_pb4 pb4 vss 6f
+Cw_pb5 pb5 vss 6f
+Cw_pb6 pb6 vss 6f
+Cw_pb7 pb7 vss 6f
+Cw_pb8 pb8 vss 6f
+Cw_na1 na1 vss 6f
+Cw_na2 na2 vss 6f
+Cw_na3 na3 vss 6f
+Cw_na4 na4 vss 6f
+Cw_na5 na5 vss 6f
+Cw_na6 na6 vss 6f
+Cw_na7 na7 vss 6f
+Cw_na8 na8 vss 6f
+Cw_nb1 nb1 vss 6f
+Cw_nb2 nb2 vss 6f
+Cw_nb3 nb3 vss 6f
+Cw_nb4 nb4 vss 6f
+Cw_nb5 nb5 vss 6f
+Cw_nb6 nb6 vss 6f
+Cw_nb7 nb7 vss 6f
+Cw_nb8 nb8 vss 6f
+Cw_pu9 pu9 vss 6f
+Cw_nu9 nu9 vss 6f
+.ends naiad_adc
