@@ -1,6 +1,9 @@
 * startup: boost capacitor charge-up from a vdd ramp
 
 .include spice/bootstrap_pair.spice
+.include spice/cdac.spice
+.include spice/preamp.spice
+.include spice/bias.spice
 
 .param tclk=166.6667n tramp=5u
 .param tframe={tramp+3*tclk}
@@ -26,18 +29,22 @@ Vtrk trk_src 0 PULSE(0 {vdd} {tframe} 1n 1n {tclk-1n} {12*tclk})
 Vpoff poff_src 0 PULSE(0 {vdd} {tframe-tclk} 1n 1n {2*tclk-1n} {12*tclk})
 
 * phase generation in standard cells
-* The pulse sources swing to the highest vdd and are buffered from the
-* ramping supply, so every control follows the ramp.
+* The sources swing to the final vdd and are buffered from the ramping
+* supply, so every control follows the ramp.
 Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xbrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xatrk trk_src rst_n 0 0 vdd vdd trk sky130_fd_sc_hd__and2_4
 Xapoff poff_src rst_n 0 0 vdd vdd poff sky130_fd_sc_hd__and2_1
 Xndbl clk poff 0 0 vdd vdd dbl sky130_fd_sc_hd__nor2_2
 
-* switch pair and top-plate load
+* switch pair into both arrays and the preamp
 Xpair vip vin topp topn trk dbl vdd 0 bootstrap_pair
-XCloadp topp 0 sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
-XCloadn topn 0 sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
+
+* arrays held in the reset pattern from the rails
+Xcdacp topp vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 vdd vref 0 cdac
+Xcdacn topn vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 vdd vref 0 cdac
+Xpreamp topp topn outp outn vbn vdd 0 preamp
+Xbias vbn vdd 0 bias
 
 .control
 save v(xpair.xp.top) v(xpair.xp.bot) v(xpair.xn.top) v(xpair.xn.bot) v(xpair.xp.gate) v(xpair.xn.gate) v(vip) v(vin)
@@ -64,6 +71,8 @@ let t95 = t95p
 if t95n > t95p
   let t95 = t95n
 end
+* The pump runs through the ramp and C3 follows vdd, so 95 % is usually
+* reached before the ramp ends and the count is then zero.
 let boost_cycles = (t95 - tramp)/tclk
 if boost_cycles < 0
   let boost_cycles = 0

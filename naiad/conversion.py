@@ -60,7 +60,7 @@ def main():
         print(f"level {level:+.6f} V: endpoint-corrected error {error:+.2f} LSB")
     print(f"CPU time of the eight runs: {seconds / 60:.2f} min")
     print(f"level_error_lsb = {result['level_error_lsb']:.4f}")
-    print(f"offset_lsb = {result['offset_lsb']:.4f}")
+    print(f"offset_lsb = {result['offset_lsb'] + 0.0:.4f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.4f}")
     print(f"power_uw = {max(powers):.2f}")
 

@@ -115,6 +115,11 @@ def mosfets(lines):
 
 def scan(devices, voltage):
     """Worst (volts, device path, pair) over every device; `voltage(node)` gives an array."""
+    return ranking(devices, voltage, 1)[0]
+
+
+def ranking(devices, voltage, count):
+    """The `count` worst devices as (volts, device path, pair), worst first."""
     cache = {}
 
     def wave(node):
@@ -126,14 +131,17 @@ def scan(devices, voltage):
                 raise StressError(f"node {node} holds a value that is not finite")
         return cache[node]
 
-    worst = (-1.0, None, None)
+    found = []
     for path, drain, gate, source in devices:
         d, g, s = wave(drain), wave(gate), wave(source)
+        worst = (-1.0, path, None)
         for pair, difference in (("vgs", g - s), ("vgd", g - d), ("vds", d - s)):
             value = float(np.max(np.abs(difference)))
             if value > worst[0]:
                 worst = (value, path, pair)
-    return worst
+        found.append(worst)
+    found.sort(key=lambda item: -item[0])
+    return found[:count]
 
 
 def read_raw(path):

@@ -71,20 +71,24 @@ def main(argv=None):
     nodes = sorted({node for _, d, g, s in devices for node in (d, g, s)} - {"0"})
     deck = f"""* naiad-sampler stress run
 .include circuit.spice
+* Gear and a 0.5 ns step ceiling, because trapezoidal ringing on the small
+* internal nodes reads as false overshoot.
+.options method=gear
 .control
 save {' '.join(f'v({node})' for node in nodes)}
-tran 2n {stop:.3f}n
+tran 0.5n {stop:.3f}n
 write stress.raw
 .endc
 .end
 """
     seconds = runner.run_all([(folder, deck)], minutes=28)
     voltage = stress.raw_voltages(str(folder / "stress.raw"))
-    worst, where, pair = stress.scan(devices, voltage)
+    worst = stress.ranking(devices, voltage, 12)
     (folder / "stress.raw").unlink()
     print(f"{len(devices)} MOSFETs scanned, {len(nodes)} nodes, CPU time {seconds / 60:.2f} min")
-    print(f"worst device {where}, {pair}")
-    print(f"max_stress_v = {worst:.4f}")
+    for value, where, pair in worst:
+        print(f"  {value:.3f} V {pair} {where}")
+    print(f"max_stress_v = {worst[0][0]:.4f}")
 
 
 if __name__ == "__main__":

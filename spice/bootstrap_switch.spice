@@ -6,11 +6,12 @@
 * 2/4 um drives the discharge device and the dummy within about 0.3 ns
 XMtrkn trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtrkp trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* delay pair, about 0.4 ns from the MIM load on trk_d1
-* A long-channel inverter was tried here first and its channel capacitance
-* kicked trk_d1 0.6 V past the rail, so the delay comes from a capacitor.
+* delay of about 0.4 ns, minimum inverter into a MIM load
+* Keep this inverter at minimum length. A long channel couples the trk edge
+* into its weak output and kicks trk_d1 past the rail.
 XMd1n trk_d1 trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMd1p trk_d1 trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 5 x 5 um, 53 fF sets the delay
 XCdelay trk_d1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * 1/2 um holds trk_late against the kick from grd
 XMd2n trk_late trk_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,8 +25,11 @@ XMd2p trk_late trk_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * trk device at the bottom of the stack, so grd_mid never floats at ground
 * while grd is pulled up
 XMg1n grd trk_late grd_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* same width as the upper device
 XMg2n grd_mid trk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMg1p grd trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 4 um pull-up charges the 8 um bottom-plate gate as fast as the main gate falls
+XMg1p grd trk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum, its edge is the late one
 XMg2p grd trk_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * pump clock buffers
@@ -38,11 +42,13 @@ XMdap dbl_a dbl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * clock doubler
 * small pair, it only charges the precharge gate
 XMx1 vdd pump_b pump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* matches XMx1
 XMx2 vdd pump pump_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pump capacitors with a MIM load on each node, Cr = 53/(53 + 9 + 3) = 0.81,
 * so the boost is set by a MIM ratio and not by device parasitics
 XC1 pump dbl_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC2 pump_b dbl_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 2 x 2 um MIM loads
 XCl1 pump vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCl2 pump_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
@@ -53,22 +59,27 @@ XMpre vdd pump top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XMbot bot grd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * boost capacitor
-* 12 x 12 um gives k near 0.88 against about 40 fF of gate and junction
-XC3 top bot sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 14 x 14 um gives k near 0.88 against about 55 fF of gate and junction
+XC3 top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * C3 across gate and source while tracking
 * 2 um lifts the bottom plate to vin within a few ns
 XMin vin gate bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * n-well on the boosted top plate
 XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* start and keep the top switch on, small gates only
+* start and keep the top switch on
+* minimum, ctl is a small node
 XMstart ctl trk bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum, only the top switch gate to hold
 XMkeep ctl gate bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1 um holds ctl at vdd against the kick from the top plate
 XMoff ctl trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate discharge
-* lvt shield keeps the discharge device under vdd while the gate is boosted
-XMshield gate vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt shield keeps the discharge device under vdd while the gate is boosted.
+* It is twice the discharge device, so dis is not pulled far below the gate
+* during the discharge edge (2.1 V across it at ss_cold with equal widths).
+XMshield gate vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4 um pulls the main gate through threshold in well under 1 ns
 XMdis dis trk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

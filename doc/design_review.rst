@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases by hand. Findings R1 to R12 came
+from that review and were fixed in the plan. R13 came from a second reading
+and was confirmed here by simulation. The last column names the test or run
+of this project that covers each finding, or the row that will cover it once
+its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One flip-flop per decision can't tell an undecided step from P < N,
+       so +0.45 V converts to 512 and -0.45 V to 0.
+     - high
+     - Each step k has a flag act_k, set with d_k at the end of cycle k and
+       cleared at the end of cycle 10. Its controls are act·d, NAND(act, d),
+       act·¬d and NAND(act, ¬d), so act = 0 is the reset pattern.
+     - ``levels_typical`` at ±0.451172 V (conversion bench). The logic bench
+       that drives all 34 controls is not built yet and is listed in
+       ``signoff/pending``.
+   * - R2
+     - The output register loaded at cycle 0 from cleared decisions, and the
+       first frame after reset raised eoc on a code never converted.
+     - medium
+     - The decisions are held through cycle 11. The output register and eoc
+       load at the edge that closes cycle 11.
+     - The conversion bench reads the first frame after reset and finds its
+       code only after eoc. The reset test of the logic bench is listed in
+       ``signoff/pending``.
+   * - R3
+     - Diode loads of plain pfet_01v8 put the preamp outputs at 0.3 to 0.5 V
+       at ss_cold, and the gain of 4 is lost.
+     - high
+     - pfet_01v8_lvt loads (with a cross-coupled lvt pair at half width for
+       gain), an nfet_01v8_lvt latch pair, and output CM budgeted at latch
+       Vth + 0.2 V at ss_cold.
+     - The comparator bench prints ``gain``, ``out_cm_v`` and
+       ``vth_margin_v`` at every corner, and ``comparator_resolve`` runs at
+       ss_cold with the resistor bias.
+   * - R4
+     - A 42 fF preamp pair holds an input-dependent charge that moves the
+       residue by about 1.7 LSB at ±1.05 V.
+     - medium
+     - The input pair is 8/0.25 µm, about 9 fF of gate a side.
+     - ``levels`` at the outer levels now. ``model_agreement`` comes with the
+       model and is listed in ``signoff/pending``.
+   * - R5
+     - Levels on code thresholds flip at random between a noisy model and
+       silent transistors.
+     - medium
+     - The eight levels sit at code centres (±0.151172, ±0.451172,
+       ±0.751172 and ±1.051172 V), and the model runs without noise for
+       agreement.
+     - ``tests/test_levels.py`` checks the ideal codes of the eight levels.
+       ``model_agreement`` is listed in ``signoff/pending``.
+   * - R6
+     - A driver holding its plate low has its PMOS gate at 1.98 V while the
+       plate dips below ground, so VGD reaches 2.16 to 2.25 V.
+     - high
+     - The pre-drivers run on vref, so the driver gates swing 0 to vref.
+     - ``device_stress`` at ff_hot scans every driver.
+   * - R7
+     - The precharge NMOS sees (2 - k)·vdd at the start of hold, and a cold
+       doubler start can put 3.2 V across a cross-coupled device.
+     - high
+     - The doubler output is limited to (1 + Cr)·vdd with Cr below k - 0.04,
+       and the pump runs from the start of the vdd ramp.
+     - ``device_stress`` from a 1 µs vdd ramp at every corner, and
+       ``boost_startup``.
+   * - R8
+     - With the pump gated by trk, a pump edge falls on each trk edge.
+     - medium
+     - The pump runs in the clk-low halves of cycles 1 to 10, in reset and in
+       idle. Its enable is registered on the rising edge, not the falling
+       edge of the plan: it then changes only while clk is high, so the
+       gate dbl = ¬clk · enable never cuts a pump pulse. It is also stopped
+       in the idle cycle before a frame, so no pump pulse ends on the rising
+       trk edge.
+     - ``boost_startup`` with its first-track VGS check, and ``sampler_sfdr``.
+   * - R9
+     - A deep-n-well switch with its body on the source forward-biases the
+       top-plate junction during conversion.
+     - high if used
+     - The fallback is not used. If it is taken, its body goes to the input
+       during track and to vss during hold.
+     - Nothing runs it now, because the fallback is not in the circuit.
+   * - R10
+     - A serial conversion bench costs about 26 CPU-minutes a corner.
+     - high
+     - The eight levels run as parallel ngspice processes, one folder each,
+       with ``minutes`` set from a measured run.
+     - The conversion bench log prints its CPU time, and the README records
+       it with the CI wall time.
+   * - R11
+     - The SNDR budget used typical capacitance and left out latch noise.
+     - medium
+     - ``naiad/budget.py`` computes the budget per corner from the kit's Ca
+       and dw, latch noise included.
+     - ``tests/test_budget.py``. ``model_sndr`` comes with the model and is
+       listed in ``signoff/pending``.
+   * - R12
+     - A long-channel pfet_01v8 pull-up with VSG = 1.2 V can't settle the MSB
+       half in 75 ns at ss_cold.
+     - medium
+     - Pull-ups are pfet_01v8_lvt at L = 0.35 µm with the n-well on vref.
+     - The ``cdac_settle`` bench at ss_cold with cap high, and ``levels`` at
+       ss_cold.
+   * - R13
+     - At ff_hot vdd is 1.98 V, and lightly loaded standard cells overshoot
+       their rails through gate-drain capacitance. A buffered dfrtp_1 and
+       two clkinv_1 reach 2.25 V in the ``cell_stress`` bench, and the
+       StrongARM latch reaches 2.10 V.
+     - high
+     - Still open. The logic, phase buffers and latch must move to an
+       internal rail well below vdd at 1.98 V, with level shifting into the
+       vdd blocks, and still run at 1.62 V.
+     - ``logic_cell_stress`` (a row of the project's own configuration) and
+       ``device_stress``, both listed in ``signoff/pending``.
