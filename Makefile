@@ -36,7 +36,7 @@ check: test signoff
 
 signoff: all
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config; \
+		signoff run -j 4 $$config; \
 	done
 
 conversion:

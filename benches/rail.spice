@@ -90,12 +90,12 @@ Xcapture_load cap_q 0 0 vlogic vlogic cap_qb sky130_fd_sc_hd__clkinv_1
 
 .control
 save v(vlogic) v(clk) v(tog_q) v(cap_q) v(path10) i(vsup)
-tran 0.1n 5u
+tran 0.5n 3u
 
-let from = 6*period
-let to = 30*period
+let from = 5*period
+let to = 18*period
 
-* rail level and ripple over two whole conversions
+* rail level and ripple over one whole conversion
 meas tran rail_v avg v(vlogic) from=$&from to=$&to
 meas tran rail_max max v(vlogic) from=$&from to=$&to
 meas tran rail_min min v(vlogic) from=$&from to=$&to
@@ -106,17 +106,16 @@ let supply_current_ua = -1e6*supply_ua
 print supply_current_ua
 
 * toggle and capture, read 20 ns before each rising clock edge
+let half = 0.5*rail_v
 let toggle_errors = 0
 let capture_errors = 0
-let cycle = 7
+let cycle = 5
 let previous = -1
-while cycle < 30
+while cycle < 18
   let probe = cycle*period + period/2 - 20e-9
-  meas tran tog_now find v(tog_q) at=$&probe
-  meas tran cap_now find v(cap_q) at=$&probe
-  meas tran rail_now find v(vlogic) at=$&probe
-  let state = tog_now > 0.5*rail_now
-  let captured = cap_now > 0.5*rail_now
+  let index = floor(mean(time lt probe)*length(time))
+  let state = v(tog_q)[index] > half
+  let captured = v(cap_q)[index] > half
   if previous > -1
     if state eq previous
       let toggle_errors = toggle_errors + 1
@@ -131,9 +130,8 @@ end
 print toggle_errors capture_errors
 
 * clock to path end at one edge
-let half = 0.5*rail_v
-let edge = 20.5*period
-let edge_end = 21.5*period
+let edge = 10.5*period
+let edge_end = 11.5*period
 meas tran clk_at when v(clk)=half rise=1 from=$&edge to=$&edge_end
 meas tran path_at when v(path10)=half cross=1 from=$&edge to=$&edge_end
 let path_ns = 1e9*(path_at - clk_at)

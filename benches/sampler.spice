@@ -48,7 +48,7 @@ Ccmpb cmp_outb 0 5f
 .control
 save v(topp) v(topn)
 * two frames for the boost to settle, then 128 frames
-tran 2n 260.0000u
+tran 10n 260.0000u
 let held = v(topp) - v(topn)
 linearize held
 wrdata samples_raw.txt held

@@ -116,26 +116,35 @@ def deck(env, differential, frames, saves, extra_control="", ramp=None, root="."
 {text}
 .control
 save {' '.join(saves)}
-tran 5n {stop:.3f}n
+tran 1n {stop:.3f}n
 {extra_control}
 .endc
 .end
 """, stop
 
 
+# Each whole-ADC run holds about 1.4 GB, mostly the kit's per-instance MOSFET
+# models, and signoff runs the three corners together, so no more than four
+# runs of one bench go at once.
+RUNS_AT_ONCE = 4
+
+
 def run_all(jobs, minutes):
     """Run (folder, deck text) pairs side by side, one ngspice each; CPU seconds of all."""
-    processes = []
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    for folder, text in jobs:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "run.spice").write_text(text)
-        log = open(folder / "run.log", "w")
-        processes.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    waiting = list(jobs)
+    running = []
     failures = []
-    for folder, log, process in processes:
+    while waiting or running:
+        while waiting and len(running) < RUNS_AT_ONCE:
+            folder, text = waiting.pop(0)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            (folder / "run.spice").write_text(text)
+            log = open(folder / "run.log", "w")
+            running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+        folder, log, process = running.pop(0)
         remaining = max(1.0, minutes * 60 - (time.monotonic() - start))
         try:
             code = process.wait(timeout=remaining)
