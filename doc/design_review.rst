@@ -97,9 +97,12 @@ its part is built.
      - A serial conversion bench costs about 26 CPU-minutes a corner.
      - high
      - The eight levels run as parallel ngspice processes, one folder each,
-       with ``minutes`` set from a measured run.
-     - The conversion bench log prints its CPU time, and the README records
-       it with the CI wall time.
+       at most four at once because each holds about 1.4 GB, over one frame
+       after reset with Gear integration at a 1 ns step ceiling, and with
+       ``minutes`` set from a measured run.
+     - The conversion bench log prints its CPU time (34.0 CPU-minutes for
+       the eight levels at ff_hot), and the README records it with the CI
+       wall time.
    * - R11
      - The SNDR budget used typical capacitance and left out latch noise.
      - medium
@@ -122,6 +125,9 @@ its part is built.
      - high
      - Still open. The logic, phase buffers and latch must move to an
        internal rail well below vdd at 1.98 V, with level shifting into the
-       vdd blocks, and still run at 1.62 V.
+       vdd blocks, and still run at 1.62 V. A native-follower rail
+       (``spice/logic_rail.spice``) and a cascoded level shifter
+       (``spice/level_shifter.spice``) are drafted but not in the top level;
+       the level shifter alone still reaches 2.007 V at ff_hot.
      - ``logic_cell_stress`` (a row of the project's own configuration) and
        ``device_stress``, both listed in ``signoff/pending``.

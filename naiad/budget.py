@@ -122,7 +122,7 @@ def settling_maximum_unit(switch_resistance=SWITCH_RESISTANCE, cp_fraction=CP_FR
 
 
 def chosen_unit(corner):
-    """Largest of the two lower limits, raised to the 2 um x 2 um MIM that we draw."""
+    """Largest of the two lower limits, raised to the 2 um x 2 um MIM of the design."""
     drawn = unit_capacitance(corner.ca, corner.dw)
     lower = max(matching_minimum_unit(corner.ca), ktc_minimum_unit(), drawn)
     if lower > settling_maximum_unit():

@@ -75,7 +75,7 @@ def driver(control, units):
 
 def units(plate, count):
     lines = [f"* {count} unit(s) on {plate}, separate instances for separate mismatch draws,"
-             " 2x2 um is the smallest MIM we draw"]
+             " 2x2 um is the smallest MIM of the design"]
     for index in range(count):
         lines.append(
             f"XC_{plate}_{index} top {plate} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}"

@@ -42,7 +42,7 @@ def main():
         text, stop = runner.deck(env, level, FRAMES, ["v(eoc)", *(f"v({b})" for b in BITS), "i(vdd)", "i(vref)"], "")
         text = text.replace("\n.endc", "\n" + control(stop) + "\n.endc")
         jobs.append((base / f"level{index}", text))
-    seconds = runner.run_all(jobs, minutes=25)
+    seconds = runner.run_all(jobs)
 
     codes = {}
     powers = []
@@ -60,7 +60,7 @@ def main():
         print(f"level {level:+.6f} V: endpoint-corrected error {error:+.2f} LSB")
     print(f"CPU time of the eight runs: {seconds / 60:.2f} min")
     print(f"level_error_lsb = {result['level_error_lsb']:.4f}")
-    print(f"offset_lsb = {result['offset_lsb'] + 0.0:.4f}")
+    print(f"offset_lsb = {round(result['offset_lsb'], 4) + 0.0:.4f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.4f}")
     print(f"power_uw = {max(powers):.2f}")
 

@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -114,6 +113,11 @@ def deck(env, differential, frames, saves, extra_control="", ramp=None, root="."
 {kit_cells(parents + text, env['netlist'])}
 {parents}
 {text}
+* Gear integration: the trapezoidal method rings on the isolated latch nodes
+* of the flip-flops at each clock edge, and at ff_hot that ringing flipped a
+* step flag on a falling edge (failure note "A step flag flips on a falling
+* clock edge" in doc/failures).
+.options method=gear
 .control
 save {' '.join(saves)}
 tran 1n {stop:.3f}n
@@ -129,10 +133,9 @@ tran 1n {stop:.3f}n
 RUNS_AT_ONCE = 4
 
 
-def run_all(jobs, minutes):
+def run_all(jobs):
     """Run (folder, deck text) pairs side by side, one ngspice each; CPU seconds of all."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
     waiting = list(jobs)
     running = []
     failures = []
@@ -145,12 +148,8 @@ def run_all(jobs, minutes):
             log = open(folder / "run.log", "w")
             running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
         folder, log, process = running.pop(0)
-        remaining = max(1.0, minutes * 60 - (time.monotonic() - start))
-        try:
-            code = process.wait(timeout=remaining)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            code = "time-out"
+        # no clock of its own: signoff's `minutes` bounds the whole command
+        code = process.wait()
         log.close()
         text = (folder / "run.log").read_text(errors="replace")
         if code != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):

@@ -81,7 +81,7 @@ write stress.raw
 .endc
 .end
 """
-    seconds = runner.run_all([(folder, deck)], minutes=28)
+    seconds = runner.run_all([(folder, deck)])
     voltage = stress.raw_voltages(str(folder / "stress.raw"))
     worst = stress.ranking(devices, voltage, 12)
     (folder / "stress.raw").unlink()

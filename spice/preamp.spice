@@ -24,7 +24,7 @@ XM7 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XM8 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled loads
-* We cancel half of the diode gm to double the gain. At half the diode width the
+* It cancels half of the diode gm to double the gain. At half the diode width the
 * loop gain stays near 0.5 at every corner, so the stage never latches.
 XM9 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches XM9

@@ -55,8 +55,8 @@ The project needs `signoff`, the sign-off command installed on this machine,
 together with ngspice, Yosys (with read_slang), Icarus Verilog and the SKY130
 kit under `$PDK_ROOT`. `signoff run` ends in a verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`. Python 3.11 with numpy, scipy, pytest and
-matplotlib runs the measurements, the budget and the netlist writers
+listed in `signoff/pending`. Python 3.11 with numpy and scipy runs the
+measurements, the budget and the netlist writers, and pytest runs their tests
 (`requirements.txt`). `.ci/run` installs all of it into a fresh environment
 and runs the test command.
 
