@@ -1,4 +1,6 @@
 * rail: internal logic rail under the SAR logic, a toggle flip-flop and a gate path
+* Draft bench of the logic rail, written for signoff (which supplies the kit's
+* models and {vdd}) but not yet listed in signoff/naiad.toml.
 .include spice/logic_rail.spice
 .include spice/sar_logic.spice
 

@@ -115,8 +115,9 @@ its part is built.
        half in 75 ns at ss_cold.
      - medium
      - Pull-ups are pfet_01v8_lvt at L = 0.35 µm with the n-well on vref.
-     - The ``cdac_settle`` bench at ss_cold with cap high, and ``levels`` at
-       ss_cold.
+     - The ``cdac_settle`` bench at ss_cold with cap high (13.4 ns on 2026-12-25, run with
+       ``signoff sim``; ``signoff run`` leaves it out because no row uses
+       it), and ``levels`` at ss_cold.
    * - R13
      - At ff_hot vdd is 1.98 V, and lightly loaded standard cells overshoot
        their rails through gate-drain capacitance. A buffered dfrtp_1 and

@@ -1,4 +1,6 @@
 * Level shifter from vlogic to vdd, cascoded so that no device spans a full vdd swing
+* Draft: not yet in naiad_adc.spice or behind any row. At ff_hot it still puts
+* 2.007 V across a device of the cross-coupled pair, over the 2.0 V limit.
 .subckt level_shifter in out outb vlogic vdd vss
 
 * input inverters on vlogic

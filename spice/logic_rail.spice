@@ -1,4 +1,6 @@
 * Internal logic rail, native NMOS follower on a two-diode reference
+* Draft: not yet in naiad_adc.spice or behind any row; it is the start of the
+* fix for the stress of the logic on vdd, and its bench is benches/rail.spice.
 .subckt logic_rail vdd vlogic vss
 
 * reference resistor, about 180 kohm
