@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic cdac test check signoff conversion budget clean clean-logic
+.PHONY: all logic cdac test conversion budget clean clean-logic
 
 all: logic cdac
 
@@ -30,14 +30,6 @@ budget:
 
 test:
 	$(PYTHON) -m pytest -q tests
-
-# the test command: unit tests, then every configuration in signoff/
-check: test signoff
-
-signoff: all
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run -j 4 $$config; \
-	done
 
 conversion:
 	signoff sim signoff/naiad.toml conversion --corner tt

@@ -61,11 +61,13 @@ python3 -m pip install -r requirements.txt && make all
 signoff sim signoff/naiad.toml conversion --corner tt
 ```
 
-The test command runs the unit tests and then `signoff run` on every
-configuration in `signoff/`:
+The test command runs the unit tests, and the second command signs off the
+one configuration in `signoff/` (`.ci/run` runs both, the second on every
+configuration there):
 
 ```
-make check
+make test
+signoff run -j 4 signoff/naiad.toml
 ```
 
 In the CI run named under Results, one conversion, a single frame after reset for one DC level
@@ -83,8 +85,9 @@ kit under `$PDK_ROOT`. `signoff run` ends in a verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. Python 3.11 with numpy and scipy runs the
 measurements, the budget and the netlist writers, and pytest runs their tests
-(`requirements.txt`). `.ci/run` installs all of it into a fresh environment
-and runs the test command.
+(`requirements.txt`). `.ci/run` installs all of it into a fresh environment,
+builds everything from source, runs the test command and then `signoff run`
+on every configuration in `signoff/`.
 
 ## Layout of the repository
 
