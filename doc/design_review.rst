@@ -100,8 +100,8 @@ its part is built.
        at most four at once because each holds about 1.4 GB, over one frame
        after reset with Gear integration at a 1 ns step ceiling, and with
        ``minutes`` set from a measured run.
-     - The conversion bench log prints its CPU time (31.35 CPU-minutes for
-       the eight levels at tt in the CI run of 2026-12-25, schematic), and
+     - The conversion bench log prints its CPU time (29.64 CPU-minutes for
+       the eight levels at tt in the CI run of 2026-12-25 of commit 131117e, schematic), and
        the README records it with the CI wall time.
    * - R11
      - The SNDR budget used typical capacitance and left out latch noise.

@@ -22,7 +22,7 @@ cells.
 
 Every figure below is from the schematic with estimated wire loads (nothing
 is drawn yet), on the kit's models. All of them come from one run:
-`.ci/run` on a clean clone on 2026-12-25, that is `signoff run
+`.ci/run` on a clean clone on 2026-12-25 (commit 131117e), that is `signoff run
 signoff/naiad.toml` (`spec/values.csv` of that run), whose verdict was
 SIGNOFF OPEN. The last column names the bench. Corners: tt is 1.8 V and
 27 °C, ss_cold 1.62 V and -40 °C with high R and C, ff_hot 1.98 V and
@@ -71,11 +71,12 @@ signoff run -j 4 signoff/naiad.toml
 ```
 
 In the CI run named under Results, one conversion, a single frame after reset for one DC level
-with Gear integration at a 1 ns step ceiling, cost 3.9 CPU-minutes at tt
-(31.35 CPU-minutes for the eight levels; 36.73 at ss_cold and 33.34 at
-ff_hot). The conversion bench runs at most four levels at once, because
+with Gear integration at a 1 ns step ceiling, cost 3.7 CPU-minutes at tt
+(29.64 CPU-minutes for the eight levels; 38.36 at ss_cold and 35.00 at
+ff_hot). CPU time moves by a few per cent from run to run with the load on
+the machine; an earlier CI run the same day gave 31.35 CPU-minutes at tt. The conversion bench runs at most four levels at once, because
 each ngspice run holds about 1.4 GB. The whole CI run, `.ci/run` with an
-empty HOME on 8 cores, took 28.9 minutes of wall time (1736 s).
+empty HOME on 8 cores, took 28.5 minutes of wall time (1708 s).
 
 ## Tools
 

@@ -4,6 +4,6 @@ The conversion bench at ff_hot, with trapezoidal integration, missed `levels` ba
 
 A flip-flop cannot do that, and the simulator made it do so. In a scratch deck of one dfrtp_1 at ff_hot, the slave latch node moved 0.245 V at the falling edge with the trapezoidal method and a 1 ns ceiling, but only 0.017 V with a 10 ps step and 0.012 V with Gear integration at the 1 ns ceiling. In the whole ADC the same ringing was enough to flip the latch. The SAR logic alone at ff_hot, run 6.5 µs with Gear, took 284 CPU-s against 245 CPU-s with the trapezoidal method.
 
-Fix: the whole-ADC decks of the conversion bench use Gear integration (`.options method=gear`) at the 1 ns ceiling. A `signoff sim` run at ff_hot then gave 0.418 LSB in 34.0 CPU-minutes for the eight levels, with the logic netlist of that time; the CI run of 2026-12-25 (`.ci/run` on a clean clone, logic rebuilt from source) gives the same 0.418 LSB at ff_hot in 33.34 CPU-minutes.
+Fix: the whole-ADC decks of the conversion bench use Gear integration (`.options method=gear`) at the 1 ns ceiling. A `signoff sim` run at ff_hot then gave 0.418 LSB in 34.0 CPU-minutes for the eight levels, with the logic netlist of that time; the CI run of 2026-12-25 (`.ci/run` of commit 131117e on a clean clone, logic rebuilt from source) gives the same 0.418 LSB at ff_hot in 35.00 CPU-minutes.
 
 Every figure in this note is from a schematic simulation; nothing here was drawn or extracted.
