@@ -8,9 +8,9 @@ all: logic cdac
 # logic mapped to sky130_fd_sc_hd, then written as SPICE
 logic: build/logic/sar_logic.spice
 
-build/logic/sar_logic.json: rtl/sar_logic.sv flow/synth.ys
+build/logic/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
 	mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -s flow/synth.ys
+	yosys -q -l build/logic/synth.log -c flow/synth.tcl
 
 build/logic/sar_logic.spice: build/logic/sar_logic.json naiad/netlist.py
 	$(PYTHON) -m naiad.netlist $< $@

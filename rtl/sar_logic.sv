@@ -1,9 +1,10 @@
 // SAR sequencer and decision register of naiad-sampler.
-// A 6-bit Johnson counter, held at its first state while the run flip-flop is
-// clear, steps the twelve cycles of a conversion. Cycle 0 tracks, cycles 1 to 10
-// each take one comparator decision into d[k], and step k of the DAC moves from
-// cycle k+1 to cycle 10 under its act[k] flag, so act = 0 is the reset pattern.
-// The output register and eoc load at the edge that closes cycle 11.
+// A self-correcting 6-bit Johnson counter steps the twelve cycles of a
+// conversion while the run flip-flop is set, and sits at its first state with
+// every act[k] clear while it is not. Cycle 0 tracks, cycles 1 to 10 each take
+// one comparator decision into d[k], and step k of the DAC moves from cycle k+1
+// to cycle 10 under act[k], so act = 0 is the reset pattern. The output
+// register and eoc load at the edge that closes cycle 11.
 module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,6 +25,7 @@ module sar_logic (
 
     logic [5:0]  johnson;
     logic [5:0]  johnson_next;
+    logic        johnson_feedback;
     logic [11:0] cycle;
     logic        run;
     logic        run_next;
@@ -42,7 +44,14 @@ module sar_logic (
     end
 
     // sequencer
-    assign johnson_next = run ? {johnson[4:0], ~johnson[5]} : johnson;
+    // Bit 0 takes ~johnson[5] only while johnson[2] agrees with johnson[5], and
+    // holds otherwise. Legal states shift as in a plain Johnson counter, and any
+    // illegal state joins the sequence within 8 clocks. We need this because a
+    // flop can wake in any state when the rail-good reset is short.
+    assign johnson_feedback = (~johnson[5] & johnson[0])
+                            | (~johnson[5] & ~johnson[2])
+                            | (johnson[0] & ~johnson[2]);
+    assign johnson_next = run ? {johnson[4:0], johnson_feedback} : 6'b000000;
     assign run_next = run ? !(cycle[11] && !start_q) : start_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,6 +95,8 @@ module sar_logic (
             for (int k = 1; k <= 9; k++)
                 if (cycle[k]) act[k] <= 1'b1;
             if (cycle[10]) act <= '0;
+        end else begin
+            act <= '0;
         end
     end
 
