@@ -39,3 +39,5 @@ clean-logic:
 
 clean:
 	rm -rf build
+
+include layout/Makefile.inc

@@ -1,4 +1,4 @@
-"""Sampler bench post script: SFDR of the 128 held samples."""
+"""Post script of the sampler and pair benches: SFDR of the 64 held samples."""
 
 import os
 import sys
@@ -11,8 +11,8 @@ from naiad import spectrum
 CLOCK_PERIOD = 1 / 6e6
 FRAME = 12 * CLOCK_PERIOD
 SETTLING_FRAMES = 2
-COUNT = 128
-TONE_BIN = 63
+COUNT = 64
+TONE_BIN = 31
 # read in cycle 1, after the switch has opened and before the latch would fire
 READ_DELAY = 60e-9
 
