@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic cdac test conversion budget clean clean-logic
+.PHONY: all logic cdac test conversion crossings budget clean clean-logic
 
 all: logic cdac
 
@@ -33,6 +33,11 @@ test:
 
 conversion:
 	signoff sim signoff/naiad.toml conversion --corner tt
+
+# each block's shortest bench at crossings of the locked corners, outside CI;
+# writes doc/crossings.md
+crossings: layout
+	$(PYTHON) -m naiad.crossings
 
 clean-logic:
 	rm -rf build/logic build/cdac

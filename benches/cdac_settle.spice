@@ -4,24 +4,25 @@ CDAC MSB and step-9 settling, both sides with vref decoupling
 
 * supplies
 Vdd vdd 0 {vdd}
+Xldo vdd vref vdda rail_good 0 core_ldo
 Vsrc vref_src 0 {vref}
 Rsrc vref_src vref 10
 Vcm cm 0 0.9
 Xdecap vref 0 vref_decap
 
 * control sources, buffered by standard cells
-Vhigh high_in 0 {vdd}
+Vhigh high_in 0 {4/3*vref}
 Vlow low_in 0 0
-Vtrk trk_in 0 PWL(0 {vdd} 20n {vdd} 21n 0)
-Vmsbp msbp_in 0 PWL(0 {vdd} 40n {vdd} 41n 0)
-Vmsbn msbn_in 0 PWL(0 0 40n 0 41n {vdd})
-Vlsbp lsbp_in 0 PWL(0 {vdd} 200n {vdd} 201n 0)
-Xbhigh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
-Xblow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
-Xbtrk trk_in 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2
-Xbmsbp msbp_in 0 0 vdd vdd msbp sky130_fd_sc_hd__buf_2
-Xbmsbn msbn_in 0 0 vdd vdd msbn sky130_fd_sc_hd__buf_2
-Xblsbp lsbp_in 0 0 vdd vdd lsbp sky130_fd_sc_hd__buf_2
+Vtrk trk_in 0 PWL(0 {4/3*vref} 20n {4/3*vref} 21n 0)
+Vmsbp msbp_in 0 PWL(0 {4/3*vref} 40n {4/3*vref} 41n 0)
+Vmsbn msbn_in 0 PWL(0 0 40n 0 41n {4/3*vref})
+Vlsbp lsbp_in 0 PWL(0 {4/3*vref} 200n {4/3*vref} 201n 0)
+Xbhigh high_in 0 0 vdda vdda high sky130_fd_sc_hd__buf_2
+Xblow low_in 0 0 vdda vdda low sky130_fd_sc_hd__buf_2
+Xbtrk trk_in 0 0 vdda vdda trk sky130_fd_sc_hd__buf_2
+Xbmsbp msbp_in 0 0 vdda vdda msbp sky130_fd_sc_hd__buf_2
+Xbmsbn msbn_in 0 0 vdda vdda msbn sky130_fd_sc_hd__buf_2
+Xblsbp lsbp_in 0 0 vdda vdda lsbp sky130_fd_sc_hd__buf_2
 
 * top-plate reset to the common mode, released before the first step
 Xresp topp trk cm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

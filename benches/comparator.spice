@@ -3,17 +3,20 @@
 
 .param period=166.667n
 .param vcm=0.9 vfull=0.6 vsmall=0.585m
-.csparam supply={vdd}
+.csparam supply={4/3*vref}
 .csparam period={period}
 
 * supplies
-Vsup vdd 0 {vdd}
-Vdig vdig 0 {vdd}
-Vrep vrep 0 {vdd}
+* Vsup measures the comparator's own draw from the core rail.
+Vdd vdd 0 {vdd}
+Vsup vdda vcmp 0
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+Xldo vdd vref vdda rail_good 0 core_ldo
 
 * latch clock, high in the second half of each bit cycle
-Vclk clk_src 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-Xclkbuf clk_src 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
+Vclk clk_src 0 PULSE(0 {4/3*vref} {period/2} 1n 1n {period/2-1n} {period})
+Xclkbuf clk_src 0 0 vdda vdda clk sky130_fd_sc_hd__buf_4
 
 * top plates, each a 4.7 pF MIM array driven through 1 kohm
 * cycle 0 -FS, cycle 1 +1.17 mV, cycle 2 +FS, cycle 3 -1.17 mV
@@ -32,14 +35,14 @@ XCn2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
 XCn3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
 XCn4 inn 0 sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
 
-Xcmp inp inn clk out outb vdd 0 comparator
+Xcmp inp inn clk out outb vcmp 0 comparator
 
 * decision register inputs as the load
-Xloadp out 0 0 vdig vdig out_load sky130_fd_sc_hd__buf_1
-Xloadn outb 0 0 vdig vdig outb_load sky130_fd_sc_hd__buf_1
+Xloadp out 0 0 vdda vdda out_load sky130_fd_sc_hd__buf_1
+Xloadn outb 0 0 vdda vdda outb_load sky130_fd_sc_hd__buf_1
 
 * latch input threshold, a replica of the latch pair at 100 nA per square
-Ivth vrep vth 571n
+Ivth vdda vth 571n
 Xvth vth vth 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
@@ -86,8 +89,8 @@ print gain out_cm_v vth_margin_v
 * supply power over three whole decisions, and the static part in reset
 meas tran iavg avg i(vsup) from=$&from to=$&to
 meas tran istatic find i(vsup) at=$&before1
-let power_uw = -1e6*supply*iavg
-let preamp_uw = -1e6*supply*istatic
+let power_uw = 1e6*supply*iavg
+let preamp_uw = 1e6*supply*istatic
 let latch_uw = power_uw-preamp_uw
 print power_uw preamp_uw latch_uw
 .endc

@@ -1,18 +1,23 @@
-* startup: boost capacitor charge-up from a vdd ramp
+* startup: boost capacitor charge-up from a one-period vdd ramp
 
 .include spice/bootstrap_pair.spice
 .include spice/cdac.spice
 .include spice/preamp.spice
 .include spice/bias.spice
 
-.param tclk=166.6667n tramp=5u
-.param tframe={tramp+3*tclk}
+.param tclk=166.6667n
+.param tramp={tclk}
+.param treset={tramp+2.25*tclk}
+.csparam tclk={tclk}
+.csparam tramp={tramp}
+.csparam rail={4/3*vref}
 
 * supplies
 Vsupply vdd_src 0 PWL(0 0 {tramp} {vdd})
-Rsupply vdd_src vdd 1
+Rsupply vdd_src vdd 0.5
 Vref vref_src 0 {vref}
 Rref vref_src vref 10
+Xldo vdd vref vdda rail_good 0 core_ldo
 
 * input, +1.07 V differential
 Vip vip_src 0 1.435
@@ -20,47 +25,50 @@ Vin vin_src 0 0.365
 Rip vip_src vip 1k
 Rin vin_src vin 1k
 
-* clock from t = 0, reset to two cycles after the ramp
-Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
-Vrst rst_src 0 PWL(0 0 {tramp+2*tclk} 0 {tramp+2*tclk+1n} {vdd})
+* pins from vdd-level sources through 50 ohm, clock running from t = 0
+* and reset released two cycles after the ramp
+Vclk clk_src 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+Vrst rst_src 0 PWL(0 0 {treset} 0 {treset+1n} {vdd})
+Vstart start_src 0 {vdd}
+Rclk clk_src clk_pin 50
+Rrst rst_src rst_pin 50
+Rstart start_src start_pin 50
+Xrx_clk clk_pin clk vdda 0 pin_receiver
+Xrx_rst rst_pin rst_n vdda 0 pin_receiver
+Xrx_start start_pin start vdda 0 pin_receiver
+Xrst_gate rst_n rail_good 0 0 vdda vdda rst_int sky130_fd_sc_hd__and2_1
 
-* frame sources: track in cycle 0, pump off in cycles 11 and 0
-Vtrk trk_src 0 PULSE(0 {vdd} {tframe} 1n 1n {tclk-1n} {12*tclk})
-Vpoff poff_src 0 PULSE(0 {vdd} {tframe-tclk} 1n 1n {2*tclk-1n} {12*tclk})
-
-* phase generation in standard cells
-* The sources swing to the final vdd and are buffered from the ramping
-* supply, so every control follows the ramp.
-Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-Xbrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-Xatrk trk_src rst_n 0 0 vdd vdd trk sky130_fd_sc_hd__and2_4
-Xapoff poff_src rst_n 0 0 vdd vdd poff sky130_fd_sc_hd__and2_1
-Xndbl clk poff 0 0 vdd vdd dbl sky130_fd_sc_hd__nor2_2
+* the SAR logic and phase buffers as in the top level, decisions held low
+Xlogic clk rst_int start 0 trk cmp dbl pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 na8 na7 na6 na5 na4 na3 na2 na1 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 pu9 nu9 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdda 0 sar_logic
+Xbuf_trk trk 0 0 vdda vdda trk_buf sky130_fd_sc_hd__buf_4
+Xbuf_dbl dbl 0 0 vdda vdda dbl_buf sky130_fd_sc_hd__buf_4
+Cwtrk trk_buf 0 20f
+Cwdbl dbl_buf 0 20f
 
 * switch pair into both arrays and the preamp
-Xpair vip vin topp topn trk dbl vdd 0 bootstrap_pair
+Xpair vip vin topp topn trk_buf dbl_buf vdda 0 bootstrap_pair
 
-* arrays held in the reset pattern from the rails
-Xcdacp topp vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 vdd vref 0 cdac
-Xcdacn topn vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 vdd vref 0 cdac
-Xpreamp topp topn outp outn vbn vdd 0 preamp
-Xbias vbn vdd 0 bias
+* arrays held in the reset pattern
+Xcdacp topp vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 0 0 vdda vref 0 cdac
+Xcdacn topn vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 0 0 vdda vref 0 cdac
+Xpreamp topp topn outp outn vbn vdda 0 preamp
+Xbias vbn vdda 0 bias
 
+.options method=gear
 .control
-save v(xpair.xp.top) v(xpair.xp.bot) v(xpair.xn.top) v(xpair.xn.bot) v(xpair.xp.gate) v(xpair.xn.gate) v(vip) v(vin)
-tran 0.2n 12u 0 2n
+save v(xpair.xp.top) v(xpair.xp.bot) v(xpair.xn.top) v(xpair.xn.bot) v(xpair.xp.gate) v(xpair.xn.gate) v(vip) v(vin) v(trk_buf) v(vdda)
+tran 0.5n 5.2u 0 2n
 
-let tclk = 166.6667e-9
-let tramp = 5e-6
-let tframe = tramp + 3*tclk
+let half = rail/2
 let vc3p = v(xpair.xp.top) - v(xpair.xp.bot)
 let vc3n = v(xpair.xn.top) - v(xpair.xn.bot)
 let vgsp = v(xpair.xp.gate) - v(vip)
 let vgsn = v(xpair.xn.gate) - v(vin)
 
-* settled values at the end of the last frame
-let tlast = tframe + 36*tclk
-let tset = tlast - 5e-9
+* settled values, at the end of the last hold and the last track
+meas tran trk_last when v(trk_buf)=$&half rise=last
+meas tran trk_last_end when v(trk_buf)=$&half fall=last
+let tset = trk_last - 2e-9
 meas tran vc3p_set find vc3p at=$&tset
 meas tran vc3n_set find vc3n at=$&tset
 let thrp = 0.95*vc3p_set
@@ -71,21 +79,22 @@ let t95 = t95p
 if t95n > t95p
   let t95 = t95n
 end
-* The pump runs through the ramp and C3 follows vdd, so 95 % is usually
-* reached before the ramp ends and the count is then zero.
+* counted from the end of the ramp
 let boost_cycles = (t95 - tramp)/tclk
 if boost_cycles < 0
   let boost_cycles = 0
 end
 print boost_cycles
 
+* rail at the ramp's end plus one period
+let tgood = tramp + tclk
+meas tran vdda_after_ramp find v(vdda) at=$&tgood
+print vdda_after_ramp
+
 * first track phase after C3 is charged, against the last one
-let nframe = ceil((t95 - tframe)/(12*tclk))
-if nframe < 0
-  let nframe = 0
-end
-let tfirst = tframe + nframe*12*tclk + tclk - 5e-9
-let tsettled = tlast + tclk - 5e-9
+meas tran trk_first_end when v(trk_buf)=$&half fall=1 from=$&t95
+let tfirst = trk_first_end - 5e-9
+let tsettled = trk_last_end - 5e-9
 meas tran vgsp_first find vgsp at=$&tfirst
 meas tran vgsn_first find vgsn at=$&tfirst
 meas tran vgsp_settled find vgsp at=$&tsettled

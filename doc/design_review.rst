@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases by hand. Findings R1 to R12 came
-from that review and were fixed in the plan. R13 came from a second reading
-and was confirmed here by simulation. The last column names the test or run
+from that review and were fixed in the plan. R13 to R21 came from a second
+review of the plan with the core rail, and were fixed in the plan and the
+circuit. The last column names the test or run
 of this project that covers each finding, or the row that will cover it once
 its part is built.
 
@@ -120,15 +121,96 @@ its part is built.
        it), and ``levels`` at ss_cold.
    * - R13
      - At ff_hot vdd is 1.98 V, and lightly loaded standard cells overshoot
-       their rails through gate-drain capacitance. A buffered dfrtp_1 and
-       two clkinv_1 reach 2.25 V in the ``cell_stress`` bench, and the
-       StrongARM latch reaches 2.10 V.
+       their rails through gate-drain capacitance. The kit's dfrtp_1,
+       extracted from its layout, reaches 2.23 V, the first cut's logic
+       2.37 V and its StrongARM latch 2.10 V.
      - high
-     - Still open. The logic, phase buffers and latch must move to an
-       internal rail well below vdd at 1.98 V, with level shifting into the
-       vdd blocks, and still run at 1.62 V. A native-follower rail
-       (``spice/logic_rail.spice``) and a cascoded level shifter
-       (``spice/level_shifter.spice``) are drafted but not in the top level;
-       the level shifter alone still reaches 2.007 V at ff_hot.
-     - ``logic_cell_stress`` (a row of the project's own configuration) and
-       ``device_stress``, both listed in ``signoff/pending``.
+     - Every block runs from vdda = 4/3·vref = 1.60 V, made by the core LDO
+       (``spice/core_ldo.spice``). Only the LDO and the pass devices of the
+       pin receivers (``spice/pin_receiver.spice``) see vdd.
+     - ``device_stress`` (stress bench, whole ADC from a vdd ramp) and
+       ``logic_cell_stress`` (cell_stress bench) at every corner in
+       ``signoff run signoff/naiad.toml``.
+   * - R14
+     - The startup bench ramped vdd over 5 µs, the pump charged C3 during
+       the ramp, and the count read 0 cycles at every corner whatever the
+       pump did.
+     - medium
+     - vdd now ramps in one clock period, with the LDO, the pin receivers,
+       the reset gate and the SAR logic in the deck, and the count starts
+       at the end of the ramp. The first-track VGS error is still printed.
+     - ``boost_startup`` (startup bench) at every corner.
+   * - R15
+     - The stress scan included the bench's own clock, reset and start
+       buffers, so a bench device could set or hide the figure.
+     - medium
+     - Only devices inside the ADC instance are scanned. Every pin is
+       driven from a vdd-level source through 50 Ω with 1 ns edges. The run
+       starts from the one-period vdd ramp, and its second frame is 10 %
+       beyond negative full scale (-1.32 V).
+     - ``device_stress`` at every corner, and ``overrange_code`` (a row of
+       the project's own configuration, code 0 expected) from the same run.
+   * - R16
+     - The kit's standard-cell SPICE has no junction areas, so the logic's
+       nodes were lighter than drawn and its kicks and delays wrong.
+     - medium
+     - Every kit cell that the design uses is a ``[[cell]]`` with an empty
+       schematic and ``parasitics = "c"``, so signoff extracts it from the
+       kit's layout with Magic. The command benches take every cell from
+       ``$SIGNOFF_NETLIST`` and stop with an error if one is missing.
+     - Every bench that holds logic or buffers (conversion, stress,
+       cell_stress, startup, sampler, comparator).
+   * - R17
+     - One conversion cost 3.7 CPU-minutes, and the CI run took 28.5
+       minutes with a third of its benches.
+     - high
+     - Tried and recorded in the failure note "Conversion run over its CPU
+       budget": a 5 ns step ceiling (a flip-flop changed state before its
+       clock edge), reltol 2e-3 (a code moved by one) and a 10 ns ceiling
+       (slower). The 1 ns ceiling under Gear stays. The KLU solver halves
+       the time of a level with the same decisions and is set for every
+       simulation. The sampler bench now reads 64 frames instead of 128,
+       which pays for its tighter tolerance.
+     - The conversion bench's log prints its CPU time, and the README
+       records it with the CI wall time. The aim of 2 CPU-minutes a level
+       is not met (about 2.5 at ff_hot).
+   * - R18
+     - The Yosys script named a fixed kit path.
+     - low
+     - ``flow/synth.tcl`` reads the Liberty path from ``PDK_ROOT`` and
+       stops if it is not set.
+     - ``make logic`` in ``.ci/run``, and the ``rebuilt`` check of the
+       mapped netlist.
+   * - R19
+     - At ss_cold the NMOS-input error amplifier can pull the pass gate only
+       to its tail node, so vdda would need about 7 cycles to reach 95 %.
+     - high
+     - A start-up comparator on the divider holds the pass gate at ground
+       until vdda nears 1.38 V, then hands the gate to a replica of the pass
+       device for about 30 ns, so the loop starts from the right level.
+     - ``rail_startup`` and ``rail_overshoot`` (rail bench, rows of the
+       project's own configuration), ``boost_startup`` at ss_cold and
+       ``device_stress`` from the ramp at ff_hot. The planted fault
+       ``circuit_startup_inputs`` swaps the comparator's inputs and must
+       fail ``rail_overshoot``.
+   * - R20
+     - Two cycles of rst_n after the ramp may end while vdda is still low,
+       and a Johnson counter in one of its 52 illegal states never returns.
+     - high
+     - A rail-good comparator on the divider (rising at about 1.5 V) is
+       ANDed with rst_n into the logic's reset. The counter's feedback bit
+       takes the majority of three taps, so every one of the 64 states
+       joins the sequence within 8 clocks.
+     - ``tests/test_logic_recovery.py`` (Icarus, all 64 states in three
+       modes), and the startup and stress benches from the ramp.
+   * - R21
+     - A five-transistor OTA driving the pass gate directly puts a second
+       pole near the crossover, 15° to 29° of margin at tt, with the
+       crossover beside the 6 MHz clock.
+     - high
+     - The error amplifier drives the pass gate through a PI network
+       (75 kΩ and 11.6 pF to a replica of the pass device), which sets a
+       gain of about 3 above a 150 kHz zero and keeps the gate pole over
+       four times the crossover, and the crossover near 1.5 MHz at most.
+     - ``rail_phase_margin`` (rail bench, loop broken at the divider tap
+       with a series probe, idle and peak load) at every corner.

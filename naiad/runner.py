@@ -35,43 +35,46 @@ def parent_text(root="."):
     return "\n".join(parts)
 
 
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
 def kit_cells(text, netlist):
-    """Definitions of the standard cells that `text` uses and the netlist lacks."""
-    have = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
-    wanted = set(re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", text)) - {name.lower() for name in have} - have
-    if not wanted:
-        return ""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS).read_text()
-    found = []
-    for name in sorted(wanted):
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library)
-        if not match:
-            raise RunError(f"standard cell {name} is not in the kit")
-        found.append(match[0])
-    return "\n".join(found)
+    """Fail when a standard cell that `text` uses is missing from signoff's netlist.
+
+    Every kit cell must come extracted from its layout through a [[cell]] entry
+    of the configuration, because the kit's own SPICE has no junction areas.
+    """
+    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    wanted = {name.lower() for name in re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", text)}
+    missing = sorted(wanted - have)
+    if missing:
+        raise RunError("standard cells missing from the netlist: " + ", ".join(missing))
+    return ""
+
+
+# Each pin is driven from a vdd-level source with 1 ns edges through this
+# resistance, as by a driver on the same supply.
+PIN_SOURCE_OHMS = 50
+
+# Gear with a 1 ns step ceiling. A 5 ns ceiling took a third less CPU time but
+# let a flip-flop of the logic change state before its clock edge at tt, and a
+# looser reltol (2e-3) moved a code by one (failure note "Conversion run over
+# its CPU budget").
+STEP_CEILING_NS = 1
 
 
 def stimulus(vdd, vref, differential, frames, ramp=None):
     """Supplies, clock, reset, start and the input of one run.
 
-    The clock and the digital inputs come from sources with 1 ns edges through
-    a standard-cell buffer, and the inputs through the 1 kohm source of the
-    specification. rst_n is held low for two cycles after power-up.
+    With `ramp`, vdd rises from zero in that many ns and rst_n is held low for
+    two cycles after the ramp's end; otherwise vdd is steady from the start.
     """
     period = CLOCK_PERIOD * 1e9
-    reset_end = 2 * period + 0.25 * period
+    ramp_end = ramp or 0.0
+    reset_end = ramp_end + 2 * period + 0.25 * period
     vip = 0.9 + differential / 2
     vin = 0.9 - differential / 2
     if ramp:
-        supply = f"Vdd vdd_src 0 pwl(0 0 {ramp}n {vdd})\nVbench vbench 0 pwl(0 0 {ramp}n {vdd})"
-        reset_end += ramp
-        clock_delay = 0
+        supply = f"Vdd vdd_src 0 pwl(0 0 {ramp}n {vdd})"
     else:
-        supply = f"Vdd vdd_src 0 {vdd}\nVbench vbench 0 {vdd}"
-        clock_delay = 0
+        supply = f"Vdd vdd_src 0 {vdd}"
     stop = reset_end + (frames * CYCLES_PER_FRAME + 3) * period
     lines = f"""
 * supplies through their bench impedances
@@ -81,13 +84,13 @@ Vss vss 0 0
 Vref vref_src 0 {vref}
 Rref vref_src vref 10
 
-* clock and controls
-Vclk clk_src 0 pulse(0 {vdd} {clock_delay + period / 2:.4f}n 1n 1n {period / 2 - 1:.4f}n {period:.4f}n)
+* pins, each from a vdd-level source through its driver resistance
+Vclk clk_src 0 pulse(0 {vdd} {period / 2:.4f}n 1n 1n {period / 2 - 1:.4f}n {period:.4f}n)
 Vrst rst_src 0 pwl(0 0 {reset_end:.4f}n 0 {reset_end + 1:.4f}n {vdd})
 Vstart start_src 0 {vdd}
-Xbclk clk_src vss vss vbench vbench clk sky130_fd_sc_hd__buf_4
-Xbrst rst_src vss vss vbench vbench rst_n sky130_fd_sc_hd__buf_2
-Xbstart start_src vss vss vbench vbench start sky130_fd_sc_hd__buf_2
+Rclk clk_src clk {PIN_SOURCE_OHMS}
+Rrst rst_src rst_n {PIN_SOURCE_OHMS}
+Rstart start_src start {PIN_SOURCE_OHMS}
 
 * input through the 1 kohm source
 Vip vip_src 0 {vip:.6f}
@@ -120,7 +123,7 @@ def deck(env, differential, frames, saves, extra_control="", ramp=None, root="."
 .options method=gear
 .control
 save {' '.join(saves)}
-tran 1n {stop:.3f}n
+tran 1n {stop:.3f}n 0 {STEP_CEILING_NS}n
 {extra_control}
 .endc
 .end
@@ -168,9 +171,9 @@ def read_table(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
-def codes_at_eoc(time_axis, eoc, bits, vdd):
-    """Codes held after each rising eoc, read half a clock later (MSB first in `bits`)."""
-    high = eoc > vdd / 2
+def codes_at_eoc(time_axis, eoc, bits, rail):
+    """Codes held after each rising eoc, read half a clock later (MSB first in `bits`, outputs swinging 0 to `rail`)."""
+    high = eoc > rail / 2
     rising = np.nonzero(~high[:-1] & high[1:])[0]
     codes = []
     for index in rising:
@@ -178,7 +181,7 @@ def codes_at_eoc(time_axis, eoc, bits, vdd):
         if when > time_axis[-1]:
             continue
         levels = [np.interp(when, time_axis, bit) for bit in bits.T]
-        if any(abs(level - vdd / 2) < vdd * 0.3 for level in levels):
+        if any(abs(level - rail / 2) < rail * 0.3 for level in levels):
             raise RunError(f"a code bit is between the rails at {when * 1e9:.1f} ns")
-        codes.append(sum(1 << (len(levels) - 1 - k) for k, level in enumerate(levels) if level > vdd / 2))
+        codes.append(sum(1 << (len(levels) - 1 - k) for k, level in enumerate(levels) if level > rail / 2))
     return codes

@@ -4,45 +4,69 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from naiad import runner, stress
 
 FULL_SCALE = 1.2
+OVER_RANGE = -1.1 * FULL_SCALE
+# outputs at vdda, which the regulator holds at 4/3 of vref
+RAIL_PER_VREF = 4 / 3
 
 
 def adc_deck(env):
-    """Power-up from a vdd ramp, then one conversion at +FS and one at -FS."""
+    """Power-up from a one-period vdd ramp, a frame at +FS, then one 10 % beyond -FS."""
     period = runner.CLOCK_PERIOD * 1e9
-    ramp = 1000.0
+    ramp = period
     text, stop = runner.stimulus(float(env["vdd"]), float(env["vref"]), FULL_SCALE, 2, ramp=ramp)
-    # the input steps to -FS in the track cycle of the second frame
+    # the input steps in the track cycle of the second frame
     reset_end = ramp + 2.25 * period
     step = reset_end + 13.5 * period
-    vip = f"Vip vip_src 0 pwl(0 {0.9 + FULL_SCALE / 2} {step:.2f}n {0.9 + FULL_SCALE / 2} {step + 5:.2f}n {0.9 - FULL_SCALE / 2})"
-    vin = f"Vin vin_src 0 pwl(0 {0.9 - FULL_SCALE / 2} {step:.2f}n {0.9 - FULL_SCALE / 2} {step + 5:.2f}n {0.9 + FULL_SCALE / 2})"
+    high, low = 0.9 + FULL_SCALE / 2, 0.9 + OVER_RANGE / 2
+    vip = f"Vip vip_src 0 pwl(0 {high} {step:.2f}n {high} {step + 5:.2f}n {low})"
+    vin = f"Vin vin_src 0 pwl(0 {1.8 - high} {step:.2f}n {1.8 - high} {step + 5:.2f}n {1.8 - low})"
     lines = [vip if line.startswith("Vip ") else vin if line.startswith("Vin ") else line for line in text.splitlines()]
     return "\n".join(lines), stop
 
 
 def cells_deck(env):
-    """A flip-flop and inverters of the logic, lightly loaded, driven by buffers."""
+    """A flip-flop and inverters of the logic on the core rail, lightly loaded.
+
+    The clock, data and reset come in through pin receivers, as in the product.
+    """
     vdd = float(env["vdd"])
     text = f"""
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-Vclk clk_src 0 pulse(0 {vdd} 5n 0.3n 0.3n 24.7n 50n)
-Vd d_src 0 pulse(0 {vdd} 17n 0.3n 0.3n 49.7n 100n)
-Vr rst_src 0 pwl(0 0 3n 0 3.3n {vdd})
-Xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
-Xbd d_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
-Xbr rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
-Xflop clk d rst_n 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
-Xinv1 q 0 0 vdd vdd qb sky130_fd_sc_hd__clkinv_1
-Xinv2 d 0 0 vdd vdd y1 sky130_fd_sc_hd__clkinv_1
-Xinv3 y1 0 0 vdd vdd y2 sky130_fd_sc_hd__clkinv_1
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Vref vref_src 0 {env['vref']}
+Rref vref_src vref 10
+Xldo vdd vref vdda rail_good 0 core_ldo
+* The comparator's bias and preamp draw about 60 uA from the rail whenever it
+* is up. Without that load the pass device's leakage lifts vdda towards vdd at
+* ff_hot, which the product never sees.
+Rrest vdda 0 27k
+Vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
+Vd d_src 0 pulse(0 {vdd} 17n 1n 1n 49n 100n)
+Vr rst_src 0 pwl(0 0 3n 0 4n {vdd})
+Rclk clk_src clk_pin {runner.PIN_SOURCE_OHMS}
+Rd d_src d_pin {runner.PIN_SOURCE_OHMS}
+Rr rst_src rst_pin {runner.PIN_SOURCE_OHMS}
+Xrclk clk_pin clk vdda 0 pin_receiver
+Xrd d_pin d vdda 0 pin_receiver
+Xrr rst_pin rst_n vdda 0 pin_receiver
+Xflop clk d rst_n 0 0 vdda vdda q sky130_fd_sc_hd__dfrtp_1
+Xinv1 q 0 0 vdda vdda qb sky130_fd_sc_hd__clkinv_1
+Xinv2 d 0 0 vdda vdda y1 sky130_fd_sc_hd__clkinv_1
+Xinv3 y1 0 0 vdda vdda y2 sky130_fd_sc_hd__clkinv_1
 Cqb qb 0 1f
 Cy2 y2 0 1f
 """
     return text, 300.0
+
+
+# devices that each run scans: the IP, never the bench's own
+CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
+SCANNED = {"adc": ("xadc.",), "cells": ("xflop.", "xinv1.", "xinv2.", "xinv3.")}
 
 
 def main(argv=None):
@@ -67,8 +91,12 @@ def main(argv=None):
 """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "circuit.spice").write_text(head)
-    devices = stress.mosfets(stress.read_lines(str(folder / "circuit.spice")))
+    devices = [device for device in stress.mosfets(stress.read_lines(str(folder / "circuit.spice"))) if device[0].startswith(SCANNED[args.circuit])]
+    if not devices:
+        raise stress.StressError("no MOSFET of the IP found")
     nodes = sorted({node for _, d, g, s in devices for node in (d, g, s)} - {"0"})
+    if args.circuit == "adc":
+        nodes = sorted(set(nodes) | {"eoc", *CODE_BITS})
     deck = f"""* naiad-sampler stress run
 .include circuit.spice
 * Gear and a 0.5 ns step ceiling, because trapezoidal ringing on the small
@@ -84,11 +112,18 @@ write stress.raw
     seconds = runner.run_all([(folder, deck)])
     voltage = stress.raw_voltages(str(folder / "stress.raw"))
     worst = stress.ranking(devices, voltage, 12)
-    (folder / "stress.raw").unlink()
     print(f"{len(devices)} MOSFETs scanned, {len(nodes)} nodes, CPU time {seconds / 60:.2f} min")
     for value, where, pair in worst:
         print(f"  {value:.3f} V {pair} {where}")
     print(f"max_stress_v = {worst[0][0]:.4f}")
+    if args.circuit == "adc":
+        rail = RAIL_PER_VREF * float(env["vref"])
+        codes = runner.codes_at_eoc(voltage("time"), voltage("eoc"), np.column_stack([voltage(bit) for bit in CODE_BITS]), rail)
+        if len(codes) != 2:
+            raise runner.RunError(f"{len(codes)} codes for 2 frames")
+        print(f"codes {codes[0]} at {FULL_SCALE:+.2f} V and {codes[1]} at {OVER_RANGE:+.2f} V")
+        print(f"overrange_code = {codes[1]}")
+    (folder / "stress.raw").unlink()
 
 
 if __name__ == "__main__":

@@ -4,8 +4,21 @@
 
 .subckt naiad_adc vip vin vref clk rst_n start code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss
 
+* core rail
+* Only the regulator and the pin receivers' pass devices see vdd. Every
+* other block runs from vdda, so no switching node is kicked past 2.0 V.
+Xldo vdd vref vdda rail_good vss core_ldo
+
+* pin receivers
+Xrx_clk clk clk_core vdda vss pin_receiver
+Xrx_rst rst_n rst_core vdda vss pin_receiver
+Xrx_start start start_core vdda vss pin_receiver
+
+* internal reset, held until the rail is good
+Xrst_gate rst_core rail_good vss vss vdda vdda rst_int sky130_fd_sc_hd__and2_1
+
 * sampler
-Xsampler vip vin topp topn trk_buf dbl_buf vdd vss bootstrap_pair
+Xsampler vip vin topp topn trk_buf dbl_buf vdda vss bootstrap_pair
 
 * capacitive DACs
 Xdacp topp pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pu9 vref vss cdac
@@ -13,22 +26,19 @@ Xdacn topn na1 na2 na3 na4 na5 na6 na7 na8 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nu9 v
 Xdecap vref vss vref_decap
 
 * comparator
-Xcomparator topp topn cmp_buf cmp_out cmp_outb vdd vss comparator
+Xcomparator topp topn cmp_buf cmp_out cmp_outb vdda vss comparator
 
 * SAR logic
-Xlogic clk rst_n start cmp_out trk cmp dbl pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 na8 na7 na6 na5 na4 na3 na2 na1 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 pu9 nu9 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd vss sar_logic
+Xlogic clk_core rst_int start_core cmp_out trk cmp dbl pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 na8 na7 na6 na5 na4 na3 na2 na1 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 pu9 nu9 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdda vss sar_logic
 
 * phase buffers
 * buf_4 for trk and dbl, each drives both switches of the pair
-Xbuf_trk trk vss vss vdd vdd trk_buf sky130_fd_sc_hd__buf_4
-Xbuf_dbl dbl vss vss vdd vdd dbl_buf sky130_fd_sc_hd__buf_4
+Xbuf_trk trk vss vss vdda vdda trk_buf sky130_fd_sc_hd__buf_4
+Xbuf_dbl dbl vss vss vdda vdda dbl_buf sky130_fd_sc_hd__buf_4
 * buf_2 for the latch clock, one tail device and four reset gates
-Xbuf_cmp cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
+Xbuf_cmp cmp vss vss vdda vdda cmp_buf sky130_fd_sc_hd__buf_2
 
 * estimated wire loads
-* top plates from the switch to the array, both sides alike
-Cw_topp topp vss 8f
-Cw_topn topn vss 8f
 Cw_trk trk_buf vss 20f
 Cw_dbl dbl_buf vss 20f
 Cw_cmp cmp_buf vss 15f
@@ -68,4 +78,10 @@ Cw_nb7 nb7 vss 6f
 Cw_nb8 nb8 vss 6f
 Cw_pu9 pu9 vss 6f
 Cw_nu9 nu9 vss 6f
+* core rail and receiver outputs
+Cw_vdda vdda vss 50f
+Cw_clk clk_core vss 20f
+Cw_rst rst_core vss 5f
+Cw_rst_int rst_int vss 15f
+Cw_start start_core vss 5f
 .ends naiad_adc

@@ -15,7 +15,7 @@ def main(gds, png, width=1000):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.exists(properties):
         view.load_layer_props(properties)
     for layer in view.each_layer():

@@ -5,16 +5,20 @@ the housekeeping channel of a power-management chip. The input is sampled on
 the top plates of two binary-weighted MIM arrays through a pair of
 constant-VGS bootstrapped switches. A preamplifier and a StrongARM latch
 compare the two top plates, and a synchronous SAR logic steps the bottom
-plates through inverters supplied from vref. The circuit is hand-written
-SPICE for ngspice, and the logic is SystemVerilog mapped to sky130_fd_sc_hd
-cells.
+plates through inverters supplied from vref. Every block runs from vdda, a
+1.6 V core rail (4/3 of vref) that an on-chip LDO makes from vdd, and the
+clock, reset and start pins come in through receivers that keep vdd out of
+the core. The circuit is hand-written SPICE for ngspice, the logic is
+SystemVerilog mapped to sky130_fd_sc_hd cells, and the bootstrap pair is
+drawn in a Magic Tcl script.
 
 ```
+ vdd, vref -> [core_ldo] -> vdda 1.6 V, rail_good      clk, rst_n, start -> [pin_receiver] x3
  vip -1k-+--[bootstrap_pair]--+-- topp --[cdac P]== bottom-plate drivers <- pa, pb, pu9
  vin -1k-+   trk, dbl         +-- topn --[cdac N]== bottom-plate drivers <- na, nb, nu9
                                    |        |
                              [preamp]-[strongarm + SR latch]-> cmp_out
- clk, rst_n, start -> [sar_logic: Johnson counter, decision register] -> code9..0, eoc
+ receivers, rst_n AND rail_good -> [sar_logic: Johnson counter, decision register] -> code9..0, eoc
  [bias] -> vbn (preamp tail)                  vref 1.2 V, [vref_decap]
 ```
 
@@ -52,53 +56,67 @@ faults), are listed in `signoff/pending` with their reasons.
 
 ## Running it
 
-The first command sets up the Python packages and builds the mapped logic
-and the CDAC netlist; the second runs the main job, the conversion at the
-typical corner, with the eight DC levels on transistors side by side:
+The first command sets up the Python packages, builds the mapped logic and
+the CDAC netlist and draws the bootstrap pair; the second runs the main job,
+the conversion at the typical corner, with the eight DC levels on
+transistors side by side:
 
 ```
-python3 -m pip install -r requirements.txt && make all
+python3 -m pip install -r requirements.txt && make all layout
 signoff sim signoff/naiad.toml conversion --corner tt
 ```
 
-The test command runs the unit tests, and the second command signs off the
-one configuration in `signoff/` (`.ci/run` runs both, the second on every
-configuration there):
+The test command runs the unit tests, among them the Icarus test that
+forces the Johnson counter into each of its 64 states, and the second
+command signs off a configuration of `signoff/` (`.ci/run` runs both, the
+second on `naiad.toml` and `bootstrap.toml`):
 
 ```
 make test
-signoff run -j 4 signoff/naiad.toml
+signoff run -j 6 signoff/naiad.toml
 ```
 
-In the CI run named under Results, one conversion, a single frame after reset for one DC level
-with Gear integration at a 1 ns step ceiling, cost 3.7 CPU-minutes at tt
-(29.64 CPU-minutes for the eight levels; 38.36 at ss_cold and 35.00 at
-ff_hot). CPU time moves by a few per cent from run to run with the load on
-the machine; an earlier CI run the same day gave 31.35 CPU-minutes at tt. The conversion bench runs at most four levels at once, because
-each ngspice run holds about 1.4 GB. The whole CI run, `.ci/run` with an
-empty HOME on 8 cores, took 28.5 minutes of wall time (1708 s).
+`make crossings` runs each block's shortest bench at four crossings of the
+locked corners (`crossings/crossings.toml`) and writes `doc/crossings.md`. It
+is run by hand, not in CI. `make layout-plot` redraws `doc/bootstrap_pair.png`.
+
+## The drawn bootstrap pair
+
+`layout/bootstrap_pair.tcl` places the kit's device generators and wires
+them by hand, with the P side mirrored onto the N side, the main switches and
+dummies in common centroid over two rows and the two boost capacitors side
+by side at the centre. The pair measures 81.72 µm × 56.20 µm (4592.7 µm²).
+`signoff/bootstrap.toml` checks it with DRC, LVS and Magic's extraction, and
+holds the pair's SFDR into one array's MIM load a side to the 70 dB of
+`sampler_sfdr` at three corners. In `signoff/naiad.toml` the pair is
+simulated from that extraction in every bench that holds it.
+
+![bootstrap pair](doc/bootstrap_pair.png)
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Yosys (with read_slang), Icarus Verilog and the SKY130
-kit under `$PDK_ROOT`. `signoff run` ends in a verdict line, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`. Python 3.11 with numpy and scipy runs the
-measurements, the budget and the netlist writers, and pytest runs their tests
-(`requirements.txt`). `.ci/run` installs all of it into a fresh environment,
-builds everything from source, runs the test command and then `signoff run`
-on every configuration in `signoff/`.
+together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic,
+netgen and the SKY130 kit under `$PDK_ROOT`; the layout picture also needs
+KLayout's Python module (`$PYTHON_EXE`). `signoff run` ends in a verdict
+line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`. Python 3.11 with numpy and scipy
+runs the measurements, the budget and the netlist writers, and pytest runs
+their tests (`requirements.txt`). `.ci/run` installs all of it into a fresh
+environment, builds everything from source, runs the test command and then
+`signoff run` on every configuration in `signoff/`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file; `cdac.spice` and `sar_logic.spice` are generated by `naiad/cdac_writer.py` and `naiad/netlist.py`; `logic_rail.spice` and `level_shifter.spice` are drafts of the stress fix, not yet in the top level |
+| `spice/` | one block a file; `cdac.spice` and `sar_logic.spice` are generated by `naiad/cdac_writer.py` and `naiad/netlist.py` |
 | `rtl/` | `sar_logic.sv` |
 | `flow/` | the Yosys script that maps the logic |
-| `benches/` | ngspice decks of the sampler, startup, comparator and CDAC benches, and the draft bench of the logic rail (not in the configuration) |
-| `naiad/` | budget, spectrum, levels and stress measurements, netlist writers, the command benches |
-| `tests/` | pytest tests and their cases |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
-| `doc/` | the design review, design failures and plots |
+| `layout/` | the Magic Tcl script of the bootstrap pair and its make rules |
+| `benches/` | ngspice decks of the rail, startup, sampler, comparator, CDAC and pair benches |
+| `naiad/` | budget, spectrum, levels and stress measurements, netlist writers, the command benches, the crossings runner |
+| `tests/` | pytest tests, their cases and the planted faults |
+| `signoff/` | the two configurations, the copy of the locked limits, and `pending` |
+| `crossings/` | the configuration of the crossings, outside CI |
+| `doc/` | the design review, design failures, the crossings table and the layout picture |

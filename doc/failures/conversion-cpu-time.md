@@ -4,4 +4,8 @@ The first conversion bench ran two frames after reset with a 1 ns step ceiling a
 
 A trapezoidal run with a 5 ns ceiling then gave the same code (708) in 2.3 CPU-minutes at tt, but it failed at ff_hot, and so did a 1 ns ceiling with the trapezoidal method (failure note "A step flag flips on a falling clock edge"). The bench now keeps Gear integration and the 1 ns ceiling over the one frame: in the CI run of 2026-12-25 (commit 131117e) the eight levels took 29.64 CPU-minutes at tt (3.7 a level), 38.36 at ss_cold and 35.00 at ff_hot.
 
-Every figure in this note is from a schematic simulation; nothing here was drawn or extracted.
+With the core rail, the pin receivers and the kit cells extracted by Magic, one level took 5.8 CPU-minutes at tt (46.77 for the eight levels, `signoff sim signoff/naiad.toml conversion --corner tt`). Three ways to cut it were tried on the level +0.451172 V at tt, each a scratch rerun of that bench's deck. A 5 ns step ceiling under Gear took 140 CPU-seconds against 202 with the 1 ns ceiling and gave the same code on the level -0.151172 V, but on +0.451172 V a flip-flop of the Johnson counter changed state before its clock edge, and the frame gave two end-of-conversion pulses and codes 592 and 627 instead of 708. A 10 ns ceiling took 163 CPU-seconds, longer than 5 ns. A reltol of 2e-3 gave 445 where the default gives 446 on the level -0.151172 V. The 1 ns ceiling and the default reltol stay.
+
+What did help is the linear solver. KLU instead of Sparse 1.3 took the same level from 343 to 167 CPU-seconds with the same ten decisions, so the configuration now sets `klu` for every simulation. The eight levels then took 20.35 CPU-minutes at ff_hot (`signoff sim signoff/naiad.toml conversion --corner ff_hot`), about 2.5 a level, still above the aim of 2.
+
+Every figure in this note is from a schematic simulation of the project's own blocks, with the kit cells extracted by Magic and, from the KLU runs on, the bootstrap pair extracted from its layout.
