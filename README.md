@@ -24,35 +24,69 @@ drawn in a Magic Tcl script.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing
-is drawn yet), on the kit's models. All of them come from one run:
-`.ci/run` on a clean clone on 2026-12-25 (commit 131117e), that is `signoff run
-signoff/naiad.toml` (`spec/values.csv` of that run), whose verdict was
-SIGNOFF OPEN. The last column names the bench. Corners: tt is 1.8 V and
-27 °C, ss_cold 1.62 V and -40 °C with high R and C, ff_hot 1.98 V and
-125 °C with low R and C; vref is 1.2 V throughout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit
+795fc21 on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run
+signoff/bootstrap.toml`, their `spec/values.csv`). The verdicts were
+SIGNOFF OPEN for `naiad` and SIGNOFF PASS for `bootstrap`. Corners: tt is
+1.8 V and 27 °C, ss_cold 1.62 V and -40 °C with high R and C, ff_hot 1.98 V
+and 125 °C with low R and C; vref is 1.2 V throughout.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | 89.3 dB | 82.47 dB | 91.8 dB | `sampler` |
-| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | 87.48 dB | | | `sampler` |
-| `sampler_sfdr_stretch` (stretch) | at least 76 dB | 89.3 dB | 82.47 dB | 91.8 dB | `sampler` |
-| `boost_startup` | at most 3 cycles | 0 | 0 | 0 | `startup` |
-| `device_stress` | at most 2.0 V | **2.259 V, missed** | **2.058 V, missed** | **2.373 V, missed** | `stress` |
-| `comparator_resolve`, ±1.17 mV | at most 30 ns | 0.342 ns | 0.727 ns | 0.255 ns | `comparator` |
-| `levels_typical` | at most 2 LSB | 0.566 LSB | | | `conversion` |
-| `levels` | at most 2 LSB | 0.566 LSB | 0.007 LSB | 0.418 LSB | `conversion` |
-| `power` | at most 400 µW | 121.0 µW | | | `conversion` |
-| `offset` (stretch, no limit) | | 0 LSB | 0 LSB | 0 LSB | `conversion` |
-| `gain_error` (stretch, no limit) | | 1.78 % | 1.56 % | 2.45 % | `conversion` |
-| `logic_cell_stress` (the project's own row) | at most 2.0 V | **2.188 V, missed** | **2.048 V, missed** | **2.253 V, missed** | `cell_stress` |
+The netlist column says what was simulated. "Mixed" means the project's
+own blocks from their schematics, with the bootstrap pair extracted from
+its layout and the kit's standard cells extracted from theirs by Magic.
+"Schematic" means no drawn block takes part, though the kit cells are still
+extracted.
 
-`model_agreement`, the model rows, the logic bench rows and the flow rows
-have no figure yet, because their parts are not built.
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | 80.28 dB | 80.54 dB | 82.99 dB | `sampler` | mixed |
+| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | 79.95 dB | | | `sampler` | mixed |
+| `sampler_sfdr_stretch` (stretch) | at least 76 dB | 80.28 dB | 80.54 dB | 82.99 dB | `sampler` | mixed |
+| `pair_sfdr`, the pair alone into MIM loads | at least 70 dB | 79.84 dB | 79.19 dB | 75.75 dB | `pair` (`bootstrap.toml`) | extracted |
+| `boost_startup` | at most 3 cycles | 1.04 | 2.04 | 1.01 | `startup` | mixed |
+| `device_stress` | at most 2.0 V | **2.1395 V, missed** | **2.0686 V, missed** | **2.0811 V, missed** | `stress` | mixed |
+| `rail_phase_margin` | at least 45° | 76.9° | 115.3° | 71.5° | `rail` | schematic |
+| `comparator_resolve`, ±1.17 mV | at most 30 ns | 0.466 ns | 0.806 ns | 0.365 ns | `comparator` | schematic |
+| `levels_typical` | at most 2 LSB | 0.706 LSB | | | `conversion` | mixed |
+| `levels` | at most 2 LSB | 0.706 LSB | 0.566 LSB | 1.567 LSB | `conversion` | mixed |
+| `power` | at most 400 µW | 142.8 µW | | | `conversion` | mixed |
+| `offset` (stretch, no limit) | | 0 LSB | 0 LSB | 0.5 LSB | `conversion` | mixed |
+| `gain_error` (stretch, no limit) | | 2.01 % | 1.78 % | 2.79 % | `conversion` | mixed |
 
-Rows that are not met, and the parts that are not built yet (the model, the
-logic bench, the OpenROAD flow, the drawn bootstrap pair and the four planted
-faults), are listed in `signoff/pending` with their reasons.
+Rows of the project's own configuration:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| `logic_cell_stress` | at most 2.0 V | **2.0112 V, missed** | 1.9421 V | 1.9087 V | `cell_stress` | schematic |
+| `rail_startup`, after a one-period ramp | at most 166.7 ns | 22.3 ns | 88.9 ns | 4.6 ns | `rail` | schematic |
+| `rail_overshoot` | at most 1.73 V | 1.624 V | 1.578 V | 1.639 V | `rail` | schematic |
+| `overrange_code`, -1.32 V | at most 0 | 0 | 0 | 0 | `stress` | mixed |
+
+The two stress rows are missed because floating stack nodes inside the
+kit's flip-flops and NAND gates are kicked about 0.5 V beyond the 1.6 V core
+rail (failure note "Kit cells on the core rail still overshoot at their
+stack nodes"). `model_agreement`, the model rows, the logic bench rows and
+the flow rows have no figure yet, because their parts are not built. All of
+these are listed in `signoff/pending` with their reasons. Both planted
+faults are caught in the same run: the swapped inputs of the LDO's
+start-up comparator fail `rail_overshoot`, and the missing via in the pair
+fails LVS. The crossings of the corners are in `doc/crossings.md`, where
+all 24 figures are met.
+
+### CPU and wall time
+
+The conversion bench simulates one frame after reset for each of the eight
+levels, with Gear integration, a 1 ns step ceiling and the KLU solver. In
+the run above the eight levels took 20.19 CPU-minutes at tt (2.5 a level),
+24.66 at ss_cold and 18.76 at ff_hot, and the stress run 6.1, 6.6 and 5.9
+CPU-minutes. Before the KLU solver, one level on the same circuit took
+5.8 CPU-minutes at tt (46.77 for the eight levels, `signoff sim` of
+2026-12-25), and 3.7 in the CI run of commit 131117e, which had no LDO and
+no extracted cells. A 5 ns step ceiling and a looser reltol were tried and
+dropped (failure note "Conversion run over its CPU budget"), so the aim of
+2 CPU-minutes a level is not met. The whole CI run, `.ci/run` with an empty
+HOME on 8 cores, took 18.2 minutes of wall time (1094 s) and 120 CPU-minutes,
+against 28.5 minutes (1708 s) for commit 131117e.
 
 ## Running it
 
