@@ -8,9 +8,7 @@ import numpy as np
 from naiad import levels, runner
 
 FRAMES = 1
-BITS = [f"code{k}" for k in range(9, -1, -1)]
-# outputs at vdda, which the regulator holds at 4/3 of vref
-RAIL_PER_VREF = 4 / 3
+BITS = runner.CODE_BITS
 
 
 def control(stop_ns):
@@ -50,7 +48,7 @@ def main():
     powers = []
     for (folder, _), level in zip(jobs, levels.LEVELS):
         time_axis, table = runner.read_table(folder / "codes.txt", 1 + len(BITS))
-        found = runner.codes_at_eoc(time_axis, table[:, 0], table[:, 1:], RAIL_PER_VREF * vref)
+        found = runner.codes_at_eoc(time_axis, table[:, 0], table[:, 1:], runner.RAIL_PER_VREF * vref)
         if len(found) < FRAMES:
             raise runner.RunError(f"{folder.name}: {len(found)} codes for {FRAMES} frames")
         codes[level] = found[-1]

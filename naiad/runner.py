@@ -35,7 +35,7 @@ def parent_text(root="."):
     return "\n".join(parts)
 
 
-def kit_cells(text, netlist):
+def check_kit_cells(text, netlist):
     """Fail when a standard cell that `text` uses is missing from signoff's netlist.
 
     Every kit cell must come extracted from its layout through a [[cell]] entry
@@ -46,12 +46,15 @@ def kit_cells(text, netlist):
     missing = sorted(wanted - have)
     if missing:
         raise RunError("standard cells missing from the netlist: " + ", ".join(missing))
-    return ""
 
 
 # Each pin is driven from a vdd-level source with 1 ns edges through this
 # resistance, as by a driver on the same supply.
 PIN_SOURCE_OHMS = 50
+
+# every block and output runs from vdda, which the LDO holds at 4/3 of vref
+RAIL_PER_VREF = 4 / 3
+CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 
 # Gear with a 1 ns step ceiling. A 5 ns ceiling took a third less CPU time but
 # let a flip-flop of the logic change state before its clock edge at tt, and a
@@ -110,10 +113,10 @@ Xadc vip vin vref clk rst_n start code9 code8 code7 code6 code5 code4 code3 code
 def deck(env, differential, frames, saves, extra_control="", ramp=None, root="."):
     text, stop = stimulus(float(env["vdd"]), float(env["vref"]), differential, frames, ramp)
     parents = parent_text(root)
+    check_kit_cells(parents + text, env["netlist"])
     return f"""* naiad-sampler transistor run
 .include {env['header']}
 .include {env['netlist']}
-{kit_cells(parents + text, env['netlist'])}
 {parents}
 {text}
 * Gear integration: the trapezoidal method rings on the isolated latch nodes

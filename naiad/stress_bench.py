@@ -10,8 +10,6 @@ from naiad import runner, stress
 
 FULL_SCALE = 1.2
 OVER_RANGE = -1.1 * FULL_SCALE
-# outputs at vdda, which the regulator holds at 4/3 of vref
-RAIL_PER_VREF = 4 / 3
 
 
 def adc_deck(env):
@@ -65,7 +63,6 @@ Cy2 y2 0 1f
 
 
 # devices that each run scans: the IP, never the bench's own
-CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 SCANNED = {"adc": ("xadc.",), "cells": ("xflop.", "xinv1.", "xinv2.", "xinv3.")}
 
 
@@ -82,10 +79,10 @@ def main(argv=None):
     else:
         body, stop = cells_deck(env)
         parents = ""
+    runner.check_kit_cells(parents + body, env["netlist"])
     head = f"""* naiad-sampler stress run
 .include {env['header']}
 .include {env['netlist']}
-{runner.kit_cells(parents + body, env['netlist'])}
 {parents}
 {body}
 """
@@ -96,7 +93,7 @@ def main(argv=None):
         raise stress.StressError("no MOSFET of the IP found")
     nodes = sorted({node for _, d, g, s in devices for node in (d, g, s)} - {"0"})
     if args.circuit == "adc":
-        nodes = sorted(set(nodes) | {"eoc", *CODE_BITS})
+        nodes = sorted(set(nodes) | {"eoc", *runner.CODE_BITS})
     deck = f"""* naiad-sampler stress run
 .include circuit.spice
 * Gear and a 0.5 ns step ceiling, because trapezoidal ringing on the small
@@ -117,8 +114,8 @@ write stress.raw
         print(f"  {value:.3f} V {pair} {where}")
     print(f"max_stress_v = {worst[0][0]:.4f}")
     if args.circuit == "adc":
-        rail = RAIL_PER_VREF * float(env["vref"])
-        codes = runner.codes_at_eoc(voltage("time"), voltage("eoc"), np.column_stack([voltage(bit) for bit in CODE_BITS]), rail)
+        rail = runner.RAIL_PER_VREF * float(env["vref"])
+        codes = runner.codes_at_eoc(voltage("time"), voltage("eoc"), np.column_stack([voltage(bit) for bit in runner.CODE_BITS]), rail)
         if len(codes) != 2:
             raise runner.RunError(f"{len(codes)} codes for 2 frames")
         print(f"codes {codes[0]} at {FULL_SCALE:+.2f} V and {codes[1]} at {OVER_RANGE:+.2f} V")
