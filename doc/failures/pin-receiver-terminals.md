@@ -4,4 +4,4 @@ The first pin receiver listed the pass device as `XM1 pin inner vdda vss`, which
 
 The device is now `XM1 inner vdda pin vss`, with its gate on vdda, and in the same scratch run the clock, reset and start pins came through to the core with rail-to-rail edges.
 
-Every figure here is from a schematic simulation.
+Every figure here is from the schematic, with the kit cells extracted, in a scratch run of the deck that `signoff sim build/scratch.toml startup --corner tt` wrote on 2026-12-25 (a behavioural stand-in for the LDO, not kept).

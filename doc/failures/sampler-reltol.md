@@ -4,4 +4,4 @@ The sampler bench ran at ngspice's default reltol of 1e-3, and with the pair on 
 
 The sampler and pair benches now set reltol to 1e-4. To pay for it, both read 64 frames with the tone in bin 31 instead of 128 frames with the tone in bin 63, which keeps the tone near Nyquist and the third harmonic in band. The earlier sampler figures of the README (82.47 to 91.8 dB) were taken at 1e-3 and are not to be trusted.
 
-Every figure here is from the schematic.
+Every figure here is from the schematic of the pair and the other blocks, with the kit cells extracted: 75.6 dB from `signoff sim signoff/naiad.toml sampler --corner tt` of 2026-12-25, 81.9 dB and the resizing trials from scratch reruns of that run's deck, and the pair figures from scratch reruns of the pair bench's deck.
