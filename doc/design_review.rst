@@ -6,7 +6,7 @@ specification and working concrete cases by hand. Findings R1 to R12 came
 from that review and were fixed in the plan. R13 to R21 came from a second
 review of the plan with the core rail, and were fixed in the plan and the
 circuit. For R13 to R21 the rows named in the last column ran in ``.ci/run``
-on a clean clone of commit 795fc21 on 2026-12-25, and the README gives their
+on a clean clone of commit 32e721f on 2026-12-25, and the README gives their
 figures. The last column names the test or run
 of this project that covers each finding, or the row that will cover it once
 its part is built.
@@ -175,7 +175,7 @@ its part is built.
        which pays for its tighter tolerance.
      - The conversion bench's log prints its CPU time, and the README
        records it with the CI wall time. The aim of 2 CPU-minutes a level
-       is not met (2.5 at tt, 3.1 at ss_cold and 2.3 at ff_hot).
+       is not met (2.7 at tt, 3.5 at ss_cold and 2.5 at ff_hot).
    * - R18
      - The Yosys script named a fixed kit path.
      - low

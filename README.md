@@ -25,7 +25,7 @@ drawn in a Magic Tcl script.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-795fc21 on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run
+32e721f on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run
 signoff/bootstrap.toml`, their `spec/values.csv`). The verdicts were
 SIGNOFF OPEN for `naiad` and SIGNOFF PASS for `bootstrap`. Corners: tt is
 1.8 V and 27 °C, ss_cold 1.62 V and -40 °C with high R and C, ff_hot 1.98 V
@@ -77,15 +77,15 @@ all 24 figures are met.
 
 The conversion bench simulates one frame after reset for each of the eight
 levels, with Gear integration, a 1 ns step ceiling and the KLU solver. In
-the run above the eight levels took 20.19 CPU-minutes at tt (2.5 a level),
-24.66 at ss_cold and 18.76 at ff_hot, and the stress run 6.1, 6.6 and 5.9
+the run above the eight levels took 21.60 CPU-minutes at tt (2.7 a level),
+27.85 at ss_cold and 20.35 at ff_hot, and the stress run 7.1, 7.2 and 6.4
 CPU-minutes. Before the KLU solver, one level on the same circuit took
 5.8 CPU-minutes at tt (46.77 for the eight levels, `signoff sim` of
 2026-12-25), and 3.7 in the CI run of commit 131117e, which had no LDO and
 no extracted cells. A 5 ns step ceiling and a looser reltol were tried and
 dropped (failure note "Conversion run over its CPU budget"), so the aim of
 2 CPU-minutes a level is not met. The whole CI run, `.ci/run` with an empty
-HOME on 8 cores, took 18.2 minutes of wall time (1094 s) and 120 CPU-minutes,
+HOME on 8 cores, took 23.1 minutes of wall time (1386 s) and 139 CPU-minutes,
 against 28.5 minutes (1708 s) for commit 131117e.
 
 ## Running it
