@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic cdac test conversion crossings budget clean clean-logic
+.PHONY: all logic cdac test conversion crossings budget plots clean clean-logic
 
 all: logic cdac
 
@@ -45,4 +45,13 @@ clean-logic:
 clean:
 	rm -rf build
 
+# datasheet curves from the run folders of the last `signoff run` of naiad.toml
+build/plot-venv/bin/python: doc/plots/requirements.txt
+	python3 -m venv build/plot-venv
+	build/plot-venv/bin/python -m pip install -q -r doc/plots/requirements.txt
+
+plots: build/plot-venv/bin/python
+	build/plot-venv/bin/python doc/plots/make_plots.py $(SPEC)
+
 include layout/Makefile.inc
+include flow/Makefile.inc

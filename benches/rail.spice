@@ -48,6 +48,11 @@ foreach load $&idle $&peak
   let gain = mag(-v(xldo.tap)/v(xldo.fb))
   let phase = 180/pi*cph(-v(xldo.tap)/v(xldo.fb))
   let points = length(freq)
+  if case = 0
+    wrdata loop_idle.txt gain phase
+  else
+    wrdata loop_peak.txt gain phase
+  end
 
   * unity crossing, interpolated on log scales
   * In dropout the loop gain stays below one, there is no crossing, and the

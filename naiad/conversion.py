@@ -1,11 +1,12 @@
 """Conversion bench: the eight DC levels on transistors, one ngspice run each, side by side."""
 
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from naiad import levels, runner
+from naiad import levels, model, runner
 
 FRAMES = 1
 BITS = runner.CODE_BITS
@@ -42,7 +43,10 @@ def main():
         text, stop = runner.deck(env, level, FRAMES, ["v(eoc)", *(f"v({b})" for b in BITS), "i(vdd)", "i(vref)"], "")
         text = text.replace("\n.endc", "\n" + control(stop) + "\n.endc")
         jobs.append((base / f"level{index}", text))
-    seconds = runner.run_all(jobs)
+    # block runs for the model at this corner
+    sampler_text, tone = model.sampler_deck(env)
+    blocks = [(base / "model_cdac", model.cdac_deck(env)), (base / "model_sampler", sampler_text)]
+    seconds = runner.run_all(blocks + jobs)
 
     codes = {}
     powers = []
@@ -56,18 +60,31 @@ def main():
         print(f"level {level:+.6f} V: codes {found}, ideal {levels.ideal_code(level):.1f}")
 
     result = levels.figures(codes)
+
+    # the noiseless model at the same levels
+    cdac = model.read_cdac(base / "model_cdac")
+    sampler, _ = model.read_sampler(base / "model_sampler", tone)
+    image = model.compile_model(base)
+    quiet = model.parameters(cdac, sampler, vref=vref)
+    predicted = model.level_codes(image, base / "model_levels", quiet)
+    if len(predicted) != len(levels.LEVELS):
+        raise runner.RunError(f"the model gave {len(predicted)} codes for {len(levels.LEVELS)} levels")
+    differences = [model_code - codes[level] for model_code, level in zip(predicted, levels.LEVELS)]
+    for level, model_code, difference in zip(levels.LEVELS, predicted, differences):
+        print(f"level {level:+.6f} V: model code {model_code}, model minus transistors {difference:+d}")
     for level, error in zip(levels.LEVELS, result["errors_lsb"]):
         print(f"level {level:+.6f} V: endpoint-corrected error {error:+.2f} LSB")
-    print(f"CPU time of the eight runs: {seconds / 60:.2f} min")
+    print(f"CPU time of the eight runs and the two block runs: {seconds / 60:.2f} min")
     print(f"level_error_lsb = {result['level_error_lsb']:.4f}")
     print(f"offset_lsb = {round(result['offset_lsb'], 4) + 0.0:.4f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.4f}")
     print(f"power_uw = {max(powers):.2f}")
+    print(f"model_agreement_lsb = {max(abs(difference) for difference in differences)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (runner.RunError, levels.LevelError, OSError, ValueError) as error:
+    except (runner.RunError, levels.LevelError, subprocess.CalledProcessError, OSError, ValueError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         sys.exit(1)
