@@ -8,8 +8,7 @@ review of the plan with the core rail, and were fixed in the plan and the
 circuit. For R13 to R21 the rows named in the last column ran in ``.ci/run``
 on a clean clone of commit 32e721f on 2026-12-25, and the README gives their
 figures. The last column names the test or run
-of this project that covers each finding, or the row that will cover it once
-its part is built.
+of this project that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +26,9 @@ its part is built.
      - Each step k has a flag act_k, set with d_k at the end of cycle k and
        cleared at the end of cycle 10. Its controls are act·d, NAND(act, d),
        act·¬d and NAND(act, ¬d), so act = 0 is the reset pattern.
-     - ``levels_typical`` at ±0.451172 V (conversion bench). The logic bench
-       that drives all 34 controls is not built yet and is listed in
-       ``signoff/pending``.
+     - ``levels_typical`` at ±0.451172 V (conversion bench), and
+       ``logic_bench``, which checks all 34 controls in both decision signs
+       in every cycle.
    * - R2
      - The output register loaded at cycle 0 from cleared decisions, and the
        first frame after reset raised eoc on a code never converted.
@@ -37,8 +36,9 @@ its part is built.
      - The decisions are held through cycle 11. The output register and eoc
        load at the edge that closes cycle 11.
      - The conversion bench reads the first frame after reset and finds its
-       code only after eoc. The reset test of the logic bench is listed in
-       ``signoff/pending``.
+       code only after eoc. ``logic_bench`` checks that no eoc comes before
+       a whole frame, and ``logic_reset`` that no output is unknown after
+       reset.
    * - R3
      - Diode loads of plain pfet_01v8 put the preamp outputs at 0.3 to 0.5 V
        at ss_cold, and the gain of 4 is lost.
@@ -54,8 +54,8 @@ its part is built.
        residue by about 1.7 LSB at ±1.05 V.
      - medium
      - The input pair is 8/0.25 µm, about 9 fF of gate a side.
-     - ``levels`` at the outer levels now. ``model_agreement`` comes with the
-       model and is listed in ``signoff/pending``.
+     - ``levels`` at the outer levels, and ``model_agreement``, since the
+       model has no gate charge and must still match the transistors.
    * - R5
      - Levels on code thresholds flip at random between a noisy model and
        silent transistors.
@@ -63,8 +63,9 @@ its part is built.
      - The eight levels sit at code centres (±0.151172, ±0.451172,
        ±0.751172 and ±1.051172 V), and the model runs without noise for
        agreement.
-     - ``tests/test_levels.py`` checks the ideal codes of the eight levels.
-       ``model_agreement`` is listed in ``signoff/pending``.
+     - ``tests/test_levels.py`` checks the ideal codes of the eight levels,
+       and ``model_agreement`` compares the noiseless model with the
+       transistors on them.
    * - R6
      - A driver holding its plate low has its PMOS gate at 1.98 V while the
        plate dips below ground, so VGD reaches 2.16 to 2.25 V.
@@ -111,8 +112,8 @@ its part is built.
      - medium
      - ``naiad/budget.py`` computes the budget per corner from the kit's Ca
        and dw, latch noise included.
-     - ``tests/test_budget.py``. ``model_sndr`` comes with the model and is
-       listed in ``signoff/pending``.
+     - ``tests/test_budget.py``, and ``model_sndr`` at every corner with the
+       comparator noise from ``.noise``.
    * - R12
      - A long-channel pfet_01v8 pull-up with VSG = 1.2 V can't settle the MSB
        half in 75 ns at ss_cold.

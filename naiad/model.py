@@ -47,10 +47,28 @@ def control_name(side, half, step):
     return f"{side}{half}{step}"
 
 
+def deck_head(env, title):
+    return f"""* naiad-sampler {title}
+.include {env['header']}
+.include {env['netlist']}
+{runner.parent_text()}
+
+* supplies, the blocks on the core rail
+Vdd vdd_src 0 {env['vdd']}
+Rdd vdd_src vdd 0.5
+Vss vss 0 0
+Xldo vdd vref vdda rail_good vss core_ldo
+Vref vref_src 0 {env['vref']}
+Rref vref_src vref 10
+Xdecap vref vss vref_decap
+"""
+
+
 # CDAC block run
 
 CDAC_HOLD_NS = 300
 CDAC_STEP_NS = 100
+METER_F = 10e-9
 
 
 def cdac_deck(env):
@@ -102,26 +120,14 @@ def cdac_deck(env):
         measures.append(f"meas tran after_{name} find v({node}) at={when + CDAC_STEP_NS - 5}n")
         measures.append(f"meas tran vref_{name} find v(vref) at={when + CDAC_STEP_NS - 5}n")
     for label, start in (("rise", CDAC_HOLD_NS), ("fall", CDAC_HOLD_NS + CDAC_STEP_NS)):
-        measures.append(f"meas tran charge_{label} integ i(vcmp) from={start}n to={start + CDAC_STEP_NS - 5}n")
+        measures.append(f"meas tran meter_{label}_before find v(meter_p) at={start - 1}n")
+        measures.append(f"meas tran meter_{label}_after find v(meter_p) at={start + CDAC_STEP_NS - 5}n")
         measures.append(f"meas tran vref_{label} find v(vref) at={start + CDAC_STEP_NS - 5}n")
     for side in "pn":
         measures.append(f"meas tran quiet_{side}_start find v(top{side}) at={release + 10}n")
         measures.append(f"meas tran quiet_{side}_end find v(top{side}) at={first - 1}n")
 
-    text = f"""* naiad-sampler CDAC weights
-.include {env['header']}
-.include {env['netlist']}
-{runner.parent_text()}
-
-* supplies
-Vdd vdd_src 0 {env['vdd']}
-Rdd vdd_src vdd 0.5
-Vss vss 0 0
-Xldo vdd vref vdda rail_good vss core_ldo
-Vref vref_src 0 {env['vref']}
-Rref vref_src vref 10
-Xdecap vref vss vref_decap
-
+    text = deck_head(env, "CDAC weights") + f"""
 * sampler in hold and comparator in reset on the top plates, as in the ADC
 Vcm_in cm_in 0 {COMMON_MODE}
 Rsp cm_in vip 1k
@@ -132,12 +138,18 @@ Ccmp cmp_out vss 5f
 Ccmpb cmp_outb vss 5f
 
 * top-plate hold switches of the bench, released at {release} ns
-Vcmp cmp_src 0 {COMMON_MODE}
+* The P side is held through a 10 nF meter capacitor, whose settled voltage
+* step gives the charge that the array draws, whatever the time step. The
+* 10 kohm bleed sets its level against junction leakage at 125 C, and loses
+* 0.1 % of the charge in a step.
+Vcmp cmp_in 0 {COMMON_MODE}
+Cmeter cmp_in meter_p {METER_F:g}
+Rbleed cmp_in meter_p 10k
 Vcmn cmn_src 0 {COMMON_MODE}
 * One small NMOS a side with its gate driven to 3 V, so it holds 0.9 V firmly
 * and still adds under a femtofarad to the plate once it is off.
 Vhold hold 0 pwl(0 3 {release}n 3 {release + 1}n 0)
-Xholdp topp hold cmp_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xholdp topp hold meter_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xholdn topn hold cmn_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * controls, each through a buffer on the core rail
@@ -148,8 +160,8 @@ Xdacn topn na1 na2 na3 na4 na5 na6 na7 na8 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nu9 v
 
 .options method=gear
 .control
-save v(topp) v(topn) v(vref) i(vcmp)
-tran 0.1n {stop}n 0 0.5n
+save v(topp) v(topn) v(vref) v(meter_p)
+tran 0.5n {stop}n 0 5n
 {chr(10).join(measures)}
 .endc
 .end
@@ -177,7 +189,8 @@ def read_cdac(folder):
     for side, half, step in order:
         name = control_name(side, half, step)
         names += [f"before_{name}", f"after_{name}", f"vref_{name}"]
-    names += ["charge_rise", "vref_rise", "charge_fall", "vref_fall"]
+    names += [f"meter_{label}_{end}" for label in ("rise", "fall") for end in ("before", "after")]
+    names += ["vref_rise", "vref_fall"]
     names += [f"quiet_{side}_{end}" for side in "pn" for end in ("start", "end")]
     values = read_measures((folder / "run.log").read_text(errors="replace"), names)
 
@@ -198,7 +211,8 @@ def read_cdac(folder):
         raise runner.RunError("a CDAC control moved its top plate the wrong way")
 
     # every unit but the terminating one moved once in the held phase
-    moved = abs(values["charge_rise"]) / values["vref_rise"] + abs(values["charge_fall"]) / values["vref_fall"]
+    charge = {label: METER_F * (values[f"meter_{label}_after"] - values[f"meter_{label}_before"]) for label in ("rise", "fall")}
+    moved = abs(charge["rise"]) / values["vref_rise"] + abs(charge["fall"]) / values["vref_fall"]
     array = moved * 512 / 511
     weight_sum = sum(weight for name, weight in weights.items() if name.startswith("p")) + weights["pu9"]
     parasitic = array * (1 / weight_sum - 1)
@@ -219,20 +233,7 @@ def sampler_deck(env):
         low = (cycle + 0.5) * period
         points += [f"{low:.3f}n 0", f"{low + 1:.3f}n {rail:.4f}", f"{low + period / 2 - 1:.3f}n {rail:.4f}", f"{low + period / 2:.3f}n 0"]
     points.append(f"{frame:.3f}n 0")
-    text = f"""* naiad-sampler short sampler run
-.include {env['header']}
-.include {env['netlist']}
-{runner.parent_text()}
-
-* supplies, the blocks on the core rail
-Vdd vdd_src 0 {env['vdd']}
-Rdd vdd_src vdd 0.5
-Vss vss 0 0
-Xldo vdd vref vdda rail_good vss core_ldo
-Vref vref_src 0 {env['vref']}
-Rref vref_src vref 10
-Xdecap vref vss vref_decap
-
+    text = deck_head(env, "short sampler run") + f"""
 * -1 dBFS tone through the 1 kohm source of each side
 Vip vip_src 0 sin({COMMON_MODE} {SINE_AMPLITUDE / 2:.6f} {tone:.3f} 0 0 0)
 Vin vin_src 0 sin({COMMON_MODE} {-SINE_AMPLITUDE / 2:.6f} {tone:.3f} 0 0 0)
@@ -314,18 +315,9 @@ NOISE_TO_HZ = 100e9
 
 def noise_deck(env):
     """Preamp with the latch in reset as its load, DC gain and .noise at the latch input."""
-    text = f"""* naiad-sampler comparator noise estimate
-.include {env['header']}
-.include {env['netlist']}
-{runner.parent_text()}
+    text = deck_head(env, "comparator noise estimate") + f"""
 * .noise gives wrong answers under KLU
 .options sparse
-
-Vdd vdd_src 0 {env['vdd']}
-Rdd vdd_src vdd 0.5
-Vss vss 0 0
-Xldo vdd vref vdda rail_good vss core_ldo
-Vref vref 0 {env['vref']}
 
 * inputs at the common mode, one side driven
 Vcm cm 0 {COMMON_MODE}
