@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases by hand. Findings R1 to R12 came
 from that review and were fixed in the plan. R13 to R21 came from a second
 review of the plan with the core rail, and were fixed in the plan and the
-circuit. For R13 to R21 the rows named in the last column ran in ``.ci/run``
-on a clean clone of commit 32e721f on 2026-12-25, and the README gives their
-figures. The last column names the test or run
+circuit. The rows named in the last column ran in ``.ci/run`` on a clean
+clone of commit ccf112a on 2026-12-25, and the README and the datasheet give
+their figures. The last column names the test or run
 of this project that covers each finding.
 
 .. list-table::

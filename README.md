@@ -24,18 +24,22 @@ drawn in a Magic Tcl script.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit
-32e721f on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run
-signoff/bootstrap.toml`, their `spec/values.csv`). The verdicts were
-SIGNOFF OPEN for `naiad` and SIGNOFF PASS for `bootstrap`. Corners: tt is
-1.8 V and 27 °C, ss_cold 1.62 V and -40 °C with high R and C, ff_hot 1.98 V
-and 125 °C with low R and C; vref is 1.2 V throughout.
+The datasheet (`doc/datasheet.md`) gives the pins, timing, budgets, power by
+block, input range and curves. Every figure below comes from one run,
+`.ci/run` on a clean clone of commit ccf112a on 2026-12-25 (`signoff run
+signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their
+`spec/values.csv`). The verdicts were SIGNOFF OPEN for `naiad` and SIGNOFF
+PASS for `bootstrap`. Corners: tt is 1.8 V and 27 °C, ss_cold 1.62 V and
+-40 °C with high R and C, ff_hot 1.98 V and 125 °C with low R and C; vref is
+1.2 V throughout.
 
 The netlist column says what was simulated. "Mixed" means the project's
 own blocks from their schematics, with the bootstrap pair extracted from
 its layout and the kit's standard cells extracted from theirs by Magic.
 "Schematic" means no drawn block takes part, though the kit cells are still
-extracted.
+extracted. "Model" is the real-number model in Icarus with its parameters
+from mixed block runs at the same corner, "RTL" the logic in Icarus, and
+"flow" its OpenROAD layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -52,6 +56,16 @@ extracted.
 | `power` | at most 400 µW | 142.8 µW | | | `conversion` | mixed |
 | `offset` (stretch, no limit) | | 0 LSB | 0 LSB | 0.5 LSB | `conversion` | mixed |
 | `gain_error` (stretch, no limit) | | 2.01 % | 1.78 % | 2.79 % | `conversion` | mixed |
+| `model_agreement`, eight levels | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | `conversion` | model and mixed |
+| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.276 LSB | | | `model` | model |
+| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.288 LSB | | | `model` | model |
+| `model_sndr`, noise estimated from `.noise` | at least 58 dB | 60.30 dB | 59.98 dB | 59.61 dB | `model` | model |
+| `model_sndr_stretch` (stretch) | at least 60 dB | 60.30 dB | **59.98 dB, missed** | **59.61 dB, missed** | `model` | model |
+| `logic_bench`, failures | 0 | 0 | | | `logic` | RTL |
+| `logic_reset`, unknown outputs | 0 | 0 | | | `logic` | RTL |
+| `flow_violations` | 0 | 0 | | | `flow` | flow |
+| `flow_setup_slow`, `flow_hold_slow` | at least 0 | 4.362 ns, 0.978 ns | | | `flow` | flow |
+| `flow_setup_fast`, `flow_hold_fast` | at least 0 | 8.296 ns, 0.350 ns | | | `flow` | flow |
 
 Rows of the project's own configuration:
 
@@ -65,39 +79,47 @@ Rows of the project's own configuration:
 The two stress rows are missed because floating stack nodes inside the
 kit's flip-flops and NAND gates are kicked about 0.5 V beyond the 1.6 V core
 rail (failure note "Kit cells on the core rail still overshoot at their
-stack nodes"). `model_agreement`, the model rows, the logic bench rows and
-the flow rows have no figure yet, because their parts are not built. All of
-these are listed in `signoff/pending` with their reasons. Both planted
-faults are caught in the same run: the swapped inputs of the LDO's
-start-up comparator fail `rail_overshoot`, and the missing via in the pair
-fails LVS. The crossings of the corners are in `doc/crossings.md`, where
-all 24 figures are met.
+stack nodes"). Both are listed in `signoff/pending` with their reasons. The
+model's SNDR stretch is missed at ss_cold and ff_hot because the estimated
+comparator noise (255 to 355 µV rms) is above the stretch budget of 120 µV.
+The four planted faults are caught in the same run: the swapped inputs of
+the LDO's start-up comparator fail `rail_overshoot`, a unit capacitor pasted
+twice into the CDAC netlist fails `model_dnl` (through the model's block
+run), step 9's flag left out of the end-of-frame clear in the RTL fails
+`logic_bench`, and the missing via in the pair fails LVS. The crossings of
+the corners are in `doc/crossings.md`, where all 24 figures are met.
 
 ### CPU and wall time
 
-The conversion bench simulates one frame after reset for each of the eight
-levels, with Gear integration, a 1 ns step ceiling and the KLU solver. In
-the run above the eight levels took 21.60 CPU-minutes at tt (2.7 a level),
-27.85 at ss_cold and 20.35 at ff_hot, and the stress run 7.1, 7.2 and 6.4
-CPU-minutes. Before the KLU solver, one level on the same circuit took
-5.8 CPU-minutes at tt (46.77 for the eight levels, `signoff sim` of
-2026-12-25), and 3.7 in the CI run of commit 131117e, which had no LDO and
-no extracted cells. A 5 ns step ceiling and a looser reltol were tried and
-dropped (failure note "Conversion run over its CPU budget"), so the aim of
-2 CPU-minutes a level is not met. The whole CI run, `.ci/run` with an empty
-HOME on 8 cores, took 23.1 minutes of wall time (1386 s) and 139 CPU-minutes,
-against 28.5 minutes (1708 s) for commit 131117e.
+The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 29.2 minutes
+of wall time (1750 s) and 164 CPU-minutes, of which `signoff run` on
+`naiad.toml` spent 1400 s on the rows and 278 s on the faults. The conversion
+bench simulates one frame after reset for each of the eight levels, with
+Gear integration, a 1 ns step ceiling and the KLU solver, and also runs the
+model's CDAC and sampler block runs. It took 24.69 CPU-minutes at tt, 30.26
+at ss_cold and 23.16 at ff_hot, so a level still costs about 2.7 CPU-minutes
+against the aim of 2 (failure note "Conversion run over its CPU budget").
+The stress run took 6.67, 7.13 and 6.47 CPU-minutes. The model bench's
+ngspice block runs took 2.2 CPU-minutes at each corner and 0.2 for each
+mismatch set, whose CDAC run reads its charge from a meter capacitor so that
+it can take 5 ns steps. The run before that change, of commit fe679cb, took
+33.3 minutes (1998 s) and 191 CPU-minutes. The previous issue's run of
+commit 32e721f, without the model, logic bench, flow and two of the faults,
+took 23.1 minutes.
 
 ## Running it
 
 The first command sets up the Python packages, builds the mapped logic and
 the CDAC netlist and draws the bootstrap pair; the second runs the main job,
 the conversion at the typical corner, with the eight DC levels on
-transistors side by side:
+transistors side by side and then the noiseless model at the same levels.
+The third runs the model bench, whose block runs give the model its
+parameters before Icarus runs it:
 
 ```
 python3 -m pip install -r requirements.txt && make all layout
 signoff sim signoff/naiad.toml conversion --corner tt
+signoff sim signoff/naiad.toml model --corner tt
 ```
 
 The test command runs the unit tests, among them the Icarus test that
@@ -112,7 +134,10 @@ signoff run -j 6 signoff/naiad.toml
 
 `make crossings` runs each block's shortest bench at four crossings of the
 locked corners (`crossings/crossings.toml`) and writes `doc/crossings.md`. It
-is run by hand, not in CI. `make layout-plot` redraws `doc/bootstrap_pair.png`.
+is run by hand, not in CI. `make layout-plot` redraws `doc/bootstrap_pair.png`,
+`make flow` runs the OpenROAD flow of the logic into `build/flow`, and `make
+plots SPEC=build/signoff/naiad/spec` draws the datasheet's curves from the
+run folders of a `signoff run`.
 
 ## The drawn bootstrap pair
 
@@ -131,14 +156,17 @@ simulated from that extraction in every bench that holds it.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic,
-netgen and the SKY130 kit under `$PDK_ROOT`; the layout picture also needs
-KLayout's Python module (`$PYTHON_EXE`). `signoff run` ends in a verdict
-line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending`. Python 3.11 with numpy and scipy
-runs the measurements, the budget and the netlist writers, and pytest runs
-their tests (`requirements.txt`). `.ci/run` installs all of it into a fresh
-environment, builds everything from source, runs the test command and then
-`signoff run` on every configuration in `signoff/`.
+netgen, OpenROAD with OpenSTA and KLayout, the stock OpenROAD flow scripts
+under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. The layout picture
+also needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` ends in a
+verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`. Python 3.11 with numpy
+and scipy runs the measurements, the budget, the model bench and the netlist
+writers, and pytest runs their tests (`requirements.txt`). The datasheet's
+curves also need matplotlib (`doc/plots/requirements.txt`, installed by `make
+plots` into a venv of its own). `.ci/run` installs all that CI uses into a
+fresh environment, builds everything from source, runs the test command and
+then `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the repository
 
@@ -146,11 +174,12 @@ environment, builds everything from source, runs the test command and then
 |---|---|
 | `spice/` | one block a file; `cdac.spice` and `sar_logic.spice` are generated by `naiad/cdac_writer.py` and `naiad/netlist.py` |
 | `rtl/` | `sar_logic.sv` |
-| `flow/` | the Yosys script that maps the logic |
+| `model/` | the real-number model `naiad_model.sv` and its testbench |
+| `flow/` | the Yosys script that maps the logic for transistor runs, and the stock OpenROAD flow of the logic (`config.mk`, `constraint.sdc`, `run_flow.py`) |
 | `layout/` | the Magic Tcl script of the bootstrap pair and its make rules |
-| `benches/` | ngspice decks of the rail, startup, sampler, comparator, CDAC and pair benches |
-| `naiad/` | budget, spectrum, levels and stress measurements, netlist writers, the command benches, the crossings runner |
+| `benches/` | ngspice decks of the rail, startup, sampler, comparator, CDAC and pair benches, and the logic testbench and reset test |
+| `naiad/` | budget, spectrum, linearity, levels and stress measurements, netlist writers, the command benches (conversion, stress, model, logic), the crossings runner |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `signoff/` | the two configurations, the copy of the locked limits, and `pending` |
 | `crossings/` | the configuration of the crossings, outside CI |
-| `doc/` | the design review, design failures, the crossings table and the layout picture |
+| `doc/` | the datasheet, the design review, design failures, the crossings table, the curves and their script |
