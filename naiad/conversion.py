@@ -44,8 +44,7 @@ def main():
         text = text.replace("\n.endc", "\n" + control(stop) + "\n.endc")
         jobs.append((base / f"level{index}", text))
     # block runs for the model at this corner
-    sampler_text, tone = model.sampler_deck(env)
-    blocks = [(base / "model_cdac", model.cdac_deck(env)), (base / "model_sampler", sampler_text)]
+    blocks, tone = model.block_jobs(env, base / "model", with_noise=False)
     seconds = runner.run_all(blocks + jobs)
 
     codes = {}
@@ -62,11 +61,10 @@ def main():
     result = levels.figures(codes)
 
     # the noiseless model at the same levels
-    cdac = model.read_cdac(base / "model_cdac")
-    sampler, _ = model.read_sampler(base / "model_sampler", tone)
+    block_results = model.read_blocks(base / "model", tone, with_noise=False)
     image = model.compile_model(base)
-    quiet = model.parameters(cdac, sampler, vref=vref)
-    predicted = model.level_codes(image, base / "model_levels", quiet)
+    quiet = model.parameters(block_results["cdac"], block_results["sampler"], vref=vref)
+    predicted = model.level_codes(image, base / "model" / "levels", quiet)
     if len(predicted) != len(levels.LEVELS):
         raise runner.RunError(f"the model gave {len(predicted)} codes for {len(levels.LEVELS)} levels")
     differences = [model_code - codes[level] for model_code, level in zip(predicted, levels.LEVELS)]

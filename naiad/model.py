@@ -322,10 +322,7 @@ def noise_deck(env):
 * inputs at the common mode, one side driven
 Vcm cm 0 {COMMON_MODE}
 Vdrive inp cm dc 0 ac 1
-Ctopp inp vss 4.7p
-Ctopn cm_n vss 4.7p
-Rtie cm cm_n 1
-Xcomparator inp cm_n vss cmp_out cmp_outb vdda vss comparator
+Xcomparator inp cm vss cmp_out cmp_outb vdda vss comparator
 Ccmp cmp_out vss 5f
 Ccmpb cmp_outb vss 5f
 
@@ -413,15 +410,17 @@ def level_codes(image, folder, parameter_text):
     return run_model(image, folder, parameter_text, [f"+levels={folder / 'levels.txt'}"])
 
 
-def block_parameters(env, base, with_noise):
-    """Block runs of one corner, side by side; returns what the model needs."""
-    jobs = [(base / "cdac", cdac_deck(env))]
+def block_jobs(env, base, with_noise):
+    """Decks of the block runs of one corner, for runner.run_all, and the sampler's tone."""
     sampler_text, tone = sampler_deck(env)
-    jobs.append((base / "sampler", sampler_text))
+    jobs = [(base / "cdac", cdac_deck(env)), (base / "sampler", sampler_text)]
     if with_noise:
         jobs.append((base / "noise", noise_deck(env)))
-    seconds = runner.run_all(jobs)
-    result = {"cdac": read_cdac(base / "cdac"), "seconds": seconds}
+    return jobs, tone
+
+
+def read_blocks(base, tone, with_noise):
+    result = {"cdac": read_cdac(base / "cdac")}
     result["sampler"], result["delay"] = read_sampler(base / "sampler", tone)
     if with_noise:
         result["noise"] = read_noise(base / "noise")
@@ -454,7 +453,9 @@ def main():
         print(f"inl_lsb = {figures['inl_lsb']:.4f}")
         return
 
-    blocks = block_parameters(env, base, with_noise=True)
+    jobs, tone = block_jobs(env, base, with_noise=True)
+    seconds = runner.run_all(jobs)
+    blocks = read_blocks(base, tone, with_noise=True)
     cdac, noise = blocks["cdac"], blocks["noise"]
     report_cdac(cdac)
     s = blocks["sampler"]
@@ -468,7 +469,7 @@ def main():
     codes = sine_codes(image, base / "sine", noisy, seed=1)
     volts = (np.asarray(codes, dtype=float) - 511.5) * levels.LSB
     tone = spectrum.analyse(volts, SINE_CYCLES)
-    print(f"CPU time of the block runs: {blocks['seconds'] / 60:.2f} min")
+    print(f"CPU time of the block runs: {seconds / 60:.2f} min")
     print(f"model figures, noiseless ramp of {RAMP_COUNT} conversions and a {SINE_COUNT}-point sine with kT/C and comparator noise (noise an estimate):")
     print(f"dnl_lsb = {figures['dnl_lsb']:.4f}")
     print(f"inl_lsb = {figures['inl_lsb']:.4f}")
