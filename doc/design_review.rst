@@ -6,7 +6,7 @@ specification and working concrete cases by hand. Findings R1 to R12 came
 from that review and were fixed in the plan. R13 to R21 came from a second
 review of the plan with the core rail, and were fixed in the plan and the
 circuit. The rows named in the last column ran in ``.ci/run`` on a clean
-clone of commit ccf112a on 2026-12-25, and the README and the datasheet give
+clone of commit 4e3cd6a on 2026-12-25, and the README and the datasheet give
 their figures. The last column names the test or run
 of this project that covers each finding.
 

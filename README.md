@@ -26,7 +26,7 @@ drawn in a Magic Tcl script.
 
 The datasheet (`doc/datasheet.md`) gives the pins, timing, budgets, power by
 block, input range and curves. Every figure below comes from one run,
-`.ci/run` on a clean clone of commit ccf112a on 2026-12-25 (`signoff run
+`.ci/run` on a clean clone of commit 4e3cd6a on 2026-12-25 (`signoff run
 signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their
 `spec/values.csv`). The verdicts were SIGNOFF OPEN for `naiad` and SIGNOFF
 PASS for `bootstrap`. Corners: tt is 1.8 V and 27 °C, ss_cold 1.62 V and
@@ -91,21 +91,25 @@ the corners are in `doc/crossings.md`, where all 24 figures are met.
 
 ### CPU and wall time
 
-The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 29.2 minutes
-of wall time (1750 s) and 164 CPU-minutes, of which `signoff run` on
-`naiad.toml` spent 1400 s on the rows and 278 s on the faults. The conversion
-bench simulates one frame after reset for each of the eight levels, with
-Gear integration, a 1 ns step ceiling and the KLU solver, and also runs the
-model's CDAC and sampler block runs. It took 24.69 CPU-minutes at tt, 30.26
-at ss_cold and 23.16 at ff_hot, so a level still costs about 2.7 CPU-minutes
-against the aim of 2 (failure note "Conversion run over its CPU budget").
-The stress run took 6.67, 7.13 and 6.47 CPU-minutes. The model bench's
-ngspice block runs took 2.2 CPU-minutes at each corner and 0.2 for each
-mismatch set, whose CDAC run reads its charge from a meter capacitor so that
-it can take 5 ns steps. The run before that change, of commit fe679cb, took
-33.3 minutes (1998 s) and 191 CPU-minutes. The previous issue's run of
-commit 32e721f, without the model, logic bench, flow and two of the faults,
-took 23.1 minutes.
+The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 31.6 minutes
+of wall time (1894 s) and 178 CPU-minutes, of which `signoff run` on
+`naiad.toml` spent 1532 s on the rows and 273 s on the faults. That is over
+the aim of 30 minutes. The conversion bench simulates one frame after reset
+for each of the eight levels, with Gear integration, a 1 ns step ceiling and
+the KLU solver, and also runs the model's CDAC and sampler block runs. It
+took 26.45 CPU-minutes at tt, 32.38 at ss_cold and 24.59 at ff_hot, so one
+level costs about 2.9 CPU-minutes at tt against the aim of 2 (failure note
+"Conversion run over its CPU budget"). The stress run took 6.77, 7.58 and
+6.70 CPU-minutes. The model bench's ngspice block runs took 2.74, 2.67 and
+2.51 CPU-minutes, and 0.22 on average for each mismatch set, whose CDAC run
+reads its charge from a meter capacitor so that it can take 5 ns steps.
+The same code before its last refactor (commit ccf112a, the same decks but
+for the noise run's inputs, and the same figures) took 29.2 minutes and 164
+CPU-minutes with the same figures, so the wall time moves by a few minutes
+from run to run.
+The run of commit fe679cb, before the meter capacitor, took 33.3 minutes
+and 191 CPU-minutes, and the previous issue's run of commit 32e721f, without
+the model, logic bench, flow and two of the faults, took 23.1 minutes.
 
 ## Running it
 

@@ -55,7 +55,7 @@ The input is sampled at the falling edge of trk, at the start of cycle 1. The to
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit ccf112a on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair extracted from its layout and the kit's standard cells extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 4e3cd6a on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair extracted from its layout and the kit's standard cells extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
