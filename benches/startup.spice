@@ -17,7 +17,8 @@ Vsupply vdd_src 0 PWL(0 0 {tramp} {vdd})
 Rsupply vdd_src vdd 0.5
 Vref vref_src 0 {vref}
 Rref vref_src vref 10
-Xldo vdd vref vdda rail_good 0 core_ldo
+Xcore_ldo vdd vref vdda core_good 0 core_ldo
+Xlogic_ldo vdd vref vddl logic_good 0 logic_ldo
 
 * input, +1.07 V differential
 Vip vip_src 0 1.435
@@ -33,24 +34,27 @@ Vstart start_src 0 {vdd}
 Rclk clk_src clk_pin 50
 Rrst rst_src rst_pin 50
 Rstart start_src start_pin 50
-Xrx_clk clk_pin clk vdda 0 pin_receiver
-Xrx_rst rst_pin rst_n vdda 0 pin_receiver
-Xrx_start start_pin start vdda 0 pin_receiver
-Xrst_gate rst_n rail_good 0 0 vdda vdda rst_int sky130_fd_sc_hd__and2_1
+Xrx_clk clk_pin clk vddl 0 pin_receiver
+Xrx_rst rst_pin rst_n vddl 0 pin_receiver
+Xrx_start start_pin start vddl 0 pin_receiver
+Xdown_good core_good core_good_l vddl 0 level_down
+Xrst_gate rst_n core_good_l logic_good 0 0 vddl vddl rst_int sky130_fd_sc_hd__and3_1
 
-* the SAR logic and phase buffers as in the top level, decisions held low
-Xlogic clk rst_int start 0 trk cmp dbl pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 na8 na7 na6 na5 na4 na3 na2 na1 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 pu9 nu9 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vdda 0 sar_logic
-Xbuf_trk trk 0 0 vdda vdda trk_buf sky130_fd_sc_hd__buf_4
-Xbuf_dbl dbl 0 0 vdda vdda dbl_buf sky130_fd_sc_hd__buf_4
+* the SAR logic, shifters and phase buffers as in the top level, decisions held low
+Xlogic clk rst_int start 0 trk cmp dbl pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 na8 na7 na6 na5 na4 na3 na2 na1 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 pu9 nu9 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc vddl 0 sar_logic
+Xup_trk trk trk_up vddl vdda 0 level_up
+Xup_dbl dbl dbl_up vddl vdda 0 level_up
+Xbuf_trk trk_up 0 0 vdda vdda trk_buf sky130_fd_sc_hd__buf_4
+Xbuf_dbl dbl_up 0 0 vdda vdda dbl_buf sky130_fd_sc_hd__buf_4
 Cwtrk trk_buf 0 20f
 Cwdbl dbl_buf 0 20f
 
 * switch pair into both arrays and the preamp
 Xpair vip vin topp topn trk_buf dbl_buf vdda 0 bootstrap_pair
 
-* arrays held in the reset pattern
-Xcdacp topp vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 0 0 vdda vref 0 cdac
-Xcdacn topn vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 0 0 vdda vref 0 cdac
+* arrays held in the reset pattern, controls at the logic's high level
+Xcdacp topp vddl vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 vddl vref 0 cdac
+Xcdacn topn vddl vddl vddl vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 vddl vref 0 cdac
 Xpreamp topp topn outp outn vbn vdda 0 preamp
 Xbias vbn vdda 0 bias
 

@@ -19,14 +19,17 @@ export SYNTH_ARGS         = -nofsm
 export ABC_CLOCK_PERIOD_IN_PS = 166667
 
 # corners
+# The logic runs on vddl, 1.35 V within 2 %. The slow view is the kit's
+# lowest, under the rail-good release, and the fast one the quickest at or
+# above the highest vddl.
 export CORNERS           = slow fast
-export SLOW_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v44.lib
-export FAST_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v65.lib
+export SLOW_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib
+export FAST_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v56.lib
 export HOLD_SLACK_MARGIN = 0.2
 
 # floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
-# core rail
-export PWR_NETS_VOLTAGES = VDD 1.6
+# logic rail
+export PWR_NETS_VOLTAGES = VDD 1.35

@@ -40,8 +40,8 @@ set_output_delay -clock clk -clock_fall -max [expr {$clk_period / 2 - 10.0}] $st
 set_output_delay -clock clk -clock_fall -min 0.0 $strobes
 
 # reset release
-# rst_n is the pin reset ANDed with rail_good, so it is released with no
-# relation to clk. While run is low every flip-flop but start_q and pump_off
-# has its reset value at D, and those two only sample start, so a release
-# near an edge can't upset a frame. We keep recovery and drop removal.
+# rst_n is the pin reset ANDed with both rail-good flags, so it is released
+# with no relation to clk. While run is low every flip-flop but start_q and
+# pump_off has its reset value at D, and those two only sample start, so a
+# release near an edge can't upset a frame. We keep recovery and drop removal.
 set_false_path -hold -from [get_ports rst_n]

@@ -53,7 +53,7 @@ def run(command, work, log_name):
 
 def make_command(work, *goals):
     return ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work}", f"NUM_CORES={os.environ.get('NUM_CORES', '2')}", *goals]
+            f"WORK_HOME={work}", f"NUM_CORES={os.environ.get('NAIAD_RUNS_AT_ONCE', '2')}", *goals]
 
 
 def flow_variables(work, names):

@@ -9,14 +9,18 @@ import numpy as np
 from naiad import levels, model, runner
 
 FRAMES = 1
+# Each run powers up from a one-period vdd ramp. From a steady supply the
+# operating point of the whole ADC failed by every method at ss_cold, and
+# ngspice's fallback took 79 of the 232 CPU-seconds of a level.
+RAMP_NS = runner.CLOCK_PERIOD * 1e9
 BITS = runner.CODE_BITS
 
 
 def control(stop_ns):
     period = runner.CLOCK_PERIOD
     frame = runner.CYCLES_PER_FRAME * period
-    # the last frame, from its track cycle to its last decision
-    end = stop_ns * 1e-9 - 2 * period
+    # the last frame, from the start of its track cycle to its closing edge
+    end = stop_ns * 1e-9 - 0.75 * period
     begin = end - frame
     return f"""wrdata codes.txt v(eoc) {' '.join(f'v({bit})' for bit in BITS)}
 meas tran supply_avg avg i(vdd) from={begin:.4e} to={end:.4e}
@@ -40,7 +44,7 @@ def main():
     base = Path(env["dir"])
     jobs = []
     for index, level in enumerate(levels.LEVELS):
-        text, stop = runner.deck(env, level, FRAMES, ["v(eoc)", *(f"v({b})" for b in BITS), "i(vdd)", "i(vref)"], "")
+        text, stop = runner.deck(env, level, FRAMES, ["v(eoc)", *(f"v({b})" for b in BITS), "i(vdd)", "i(vref)"], "", ramp=RAMP_NS)
         text = text.replace("\n.endc", "\n" + control(stop) + "\n.endc")
         jobs.append((base / f"level{index}", text))
     # block runs for the model at this corner

@@ -79,7 +79,7 @@ def cdac_deck(env):
     they float, and each control in turn moves its plate from the reset level
     to the active one, which gives its weight as the top-plate step over vref.
     """
-    rail = runner.RAIL_PER_VREF * float(env["vref"])
+    rail = runner.LOGIC_RAIL_PER_VREF * float(env["vref"])
     order = controls()
     release = CDAC_HOLD_NS + 3 * CDAC_STEP_NS
     first = release + CDAC_STEP_NS
@@ -109,7 +109,7 @@ def cdac_deck(env):
         for (_, before), (when, level) in zip(changes, changes[1:]):
             points.append(f"{when}n {before * rail:.4f} {when + 1}n {level * rail:.4f}")
         sources.append(f"V{name} {name}_src 0 pwl({' '.join(points)})")
-        sources.append(f"X{name}_buffer {name}_src vss vss vdda vdda {name} sky130_fd_sc_hd__buf_2")
+        sources.append(f"X{name}_buffer {name}_src vss vss vddl vddl {name} sky130_fd_sc_hd__buf_2")
 
     measures = []
     for index, (side, half, step) in enumerate(order):
@@ -152,7 +152,8 @@ Vhold hold 0 pwl(0 3 {release}n 3 {release + 1}n 0)
 Xholdp topp hold meter_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xholdn topn hold cmn_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* controls, each through a buffer on the core rail
+* controls, each through a buffer on the logic rail
+Xlogic_ldo vdd vref vddl logic_good vss logic_ldo
 {chr(10).join(sources)}
 
 Xdacp topp pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pu9 vref vss cdac

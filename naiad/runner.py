@@ -52,15 +52,16 @@ def check_kit_cells(text, netlist):
 # resistance, as by a driver on the same supply.
 PIN_SOURCE_OHMS = 50
 
-# every block and output runs from vdda, which the LDO holds at 4/3 of vref
+# the analog blocks and the outputs run from vdda at 4/3 of vref, the logic
+# from vddl at 9/8 of vref
 RAIL_PER_VREF = 4 / 3
+LOGIC_RAIL_PER_VREF = 9 / 8
 CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 
-# Gear with a 1 ns step ceiling. A 5 ns ceiling took a third less CPU time but
-# let a flip-flop of the logic change state before its clock edge at tt, and a
-# looser reltol (2e-3) moved a code by one (failure note "Conversion run over
-# its CPU budget").
-STEP_CEILING_NS = 1
+# Gear with a 2 ns step ceiling. A 5 ns ceiling let a flip-flop of the logic
+# change state before its clock edge at tt, and a looser reltol (2e-3) moved
+# a code by one (failure note "Conversion run over its CPU budget").
+STEP_CEILING_NS = 2
 
 
 def stimulus(vdd, vref, differential, frames, ramp=None):
@@ -78,7 +79,9 @@ def stimulus(vdd, vref, differential, frames, ramp=None):
         supply = f"Vdd vdd_src 0 pwl(0 0 {ramp}n {vdd})"
     else:
         supply = f"Vdd vdd_src 0 {vdd}"
-    stop = reset_end + (frames * CYCLES_PER_FRAME + 3) * period
+    # start is taken at the first edge after reset and eoc rises 13 cycles
+    # later, so the run ends just after the last code can be read
+    stop = reset_end + (frames * CYCLES_PER_FRAME + 2) * period
     lines = f"""
 * supplies through their bench impedances
 {supply}
@@ -133,32 +136,47 @@ tran 1n {stop:.3f}n 0 {STEP_CEILING_NS}n
 """, stop
 
 
-# Each whole-ADC run holds about 1.4 GB, mostly the kit's per-instance MOSFET
-# models, and signoff runs the three corners together, so no more than four
-# runs of one bench go at once.
-RUNS_AT_ONCE = 4
+def runs_at_once():
+    """ngspice runs that one command bench may start side by side.
+
+    CI sets NAIAD_RUNS_AT_ONCE together with `signoff run -j`, so that their
+    product stays within the cores. Each whole-ADC run holds about 1.4 GB.
+    """
+    cores = len(os.sched_getaffinity(0))
+    value = os.environ.get("NAIAD_RUNS_AT_ONCE")
+    if value is None:
+        return max(1, min(4, cores))
+    if not value.isdigit() or int(value) < 1:
+        raise RunError(f"NAIAD_RUNS_AT_ONCE is {value!r}, not a count")
+    return min(int(value), cores)
 
 
 def run_all(jobs):
     """Run (folder, deck text) pairs side by side, one ngspice each; CPU seconds of all."""
+    limit = runs_at_once()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     waiting = list(jobs)
     running = []
     failures = []
     while waiting or running:
-        while waiting and len(running) < RUNS_AT_ONCE:
+        while waiting and len(running) < limit:
             folder, text = waiting.pop(0)
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text(SPICEINIT)
             (folder / "run.spice").write_text(text)
             log = open(folder / "run.log", "w")
             running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
-        folder, log, process = running.pop(0)
-        # no clock of its own: signoff's `minutes` bounds the whole command
-        code = process.wait()
+        # the first run to end frees its core; no clock of our own, because
+        # signoff's `minutes` bounds the whole command
+        pid, status = os.wait()
+        index = next((k for k, (_, _, process) in enumerate(running) if process.pid == pid), None)
+        if index is None:
+            continue
+        folder, log, process = running.pop(index)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
         log.close()
         text = (folder / "run.log").read_text(errors="replace")
-        if code != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+        if code != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small|too many args", text):
             failures.append(f"{folder.name}: exit {code}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if failures:

@@ -28,7 +28,7 @@ def adc_deck(env):
 
 
 def cells_deck(env):
-    """A flip-flop and inverters of the logic on the core rail, lightly loaded.
+    """A flip-flop and inverters of the logic on the logic rail, lightly loaded.
 
     The clock, data and reset come in through pin receivers, as in the product.
     """
@@ -38,28 +38,34 @@ Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.5
 Vref vref_src 0 {env['vref']}
 Rref vref_src vref 10
-Xldo vdd vref vdda rail_good 0 core_ldo
-* The comparator's bias and preamp draw about 60 uA from the rail whenever it
-* is up. Without that load the pass device's leakage lifts vdda towards vdd at
-* ff_hot, which the product never sees.
-Rrest vdda 0 27k
+Xldo vdd vref vddl logic_good 0 logic_ldo
 Vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
 Vd d_src 0 pulse(0 {vdd} 17n 1n 1n 49n 100n)
 Vr rst_src 0 pwl(0 0 3n 0 4n {vdd})
 Rclk clk_src clk_pin {runner.PIN_SOURCE_OHMS}
 Rd d_src d_pin {runner.PIN_SOURCE_OHMS}
 Rr rst_src rst_pin {runner.PIN_SOURCE_OHMS}
-Xrclk clk_pin clk vdda 0 pin_receiver
-Xrd d_pin d vdda 0 pin_receiver
-Xrr rst_pin rst_n vdda 0 pin_receiver
-Xflop clk d rst_n 0 0 vdda vdda q sky130_fd_sc_hd__dfrtp_1
-Xinv1 q 0 0 vdda vdda qb sky130_fd_sc_hd__clkinv_1
-Xinv2 d 0 0 vdda vdda y1 sky130_fd_sc_hd__clkinv_1
-Xinv3 y1 0 0 vdda vdda y2 sky130_fd_sc_hd__clkinv_1
+Xrclk clk_pin clk vddl 0 pin_receiver
+Xrd d_pin d vddl 0 pin_receiver
+Xrr rst_pin rst_n vddl 0 pin_receiver
+Xflop clk d rst_n 0 0 vddl vddl q sky130_fd_sc_hd__dfrtp_1
+Xinv1 q 0 0 vddl vddl qb sky130_fd_sc_hd__clkinv_1
+Xinv2 d 0 0 vddl vddl y1 sky130_fd_sc_hd__clkinv_1
+Xinv3 y1 0 0 vddl vddl y2 sky130_fd_sc_hd__clkinv_1
 Cqb qb 0 1f
 Cy2 y2 0 1f
 """
     return text, 300.0
+
+
+# ngspice drops a save line of about 1100 arguments and then saves every node
+SAVES_PER_LINE = 100
+
+
+def save_lines(nodes):
+    """Save commands for `nodes`, split into lines that ngspice accepts."""
+    vectors = [f"v({node})" for node in nodes]
+    return "\n".join("save " + " ".join(vectors[start:start + SAVES_PER_LINE]) for start in range(0, len(vectors), SAVES_PER_LINE))
 
 
 # devices that each run scans: the IP, never the bench's own
@@ -100,7 +106,7 @@ def main(argv=None):
 * internal nodes reads as false overshoot.
 .options method=gear
 .control
-save {' '.join(f'v({node})' for node in nodes)}
+{save_lines(nodes)}
 tran 0.5n {stop:.3f}n
 write stress.raw
 .endc
