@@ -81,6 +81,19 @@ XMS gate start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XSN gate release replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP gate release_n replica vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* hold
+* The start-up comparator needs about 0.8 V of vdd, and below that the gate
+* drifted up with the replica and held the pass device off. XH1 lifts hold to
+* vref while vdda is under about 0.7 V, and XMH keeps the gate at ground, so
+* vdda follows vdd from the start of the ramp. This relies on vref being up
+* before vdd.
+XH1 hold vdda vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one bias unit, draws nothing once hold is low
+XH2 hold vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, so a gate at vref turns it fully on. L = 0.5 keeps its leakage off the
+* gate at ff_hot.
+XMH gate hold vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * start-up comparator, tap_start against vref
 * two bias units in the tail, about 10 ns from the tap crossing to release
 XC1 start_diode tap_start start_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -121,6 +134,15 @@ XG9 bad vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * its devices at ff_hot, 20 mV inside the stress limit.
 XG1 good bad vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2 good bad vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bleeder
+* The amplifier lifts the pass gate only to about 0.15 V below vdd, where the
+* lvt pass device still passes over 10 uA at ff_hot, so with no load vdda rose
+* to 1.84 V. An off lvt device of a seventh of the pass width feeds a mirror
+* of gain 40, which draws about 17 uA from vdda at ff_hot and 20 nA at tt.
+XLR leak vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLD leak leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLB vdda leak vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * decoupling
 * 32 thin-oxide gates of 100 x 10 um, about 250 pF, set the dominant pole,
