@@ -5,10 +5,14 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases by hand. Findings R1 to R12 came
 from that review and were fixed in the plan. R13 to R21 came from a second
 review of the plan with the core rail, and were fixed in the plan and the
-circuit. The rows named in the last column ran in ``.ci/run`` on a clean
-clone of commit 4e3cd6a on 2026-12-25, and the README and the datasheet give
-their figures. The last column names the test or run
-of this project that covers each finding.
+circuit. R22 to R35 came from a third review, of the plan with the logic
+rail, the drawn CDAC array and the offset calibration. The rows of that
+review that belong to the logic rail (R22, R23, R25 and R30 to R33) are
+fixed in the circuit. R24, R26 to R29, R34 and R35 belong to the array and
+the calibration, which are not built yet, and are left out of the table
+until they are. The last column names the test or run of this project that
+covers each finding, and the README and the datasheet give the figures of
+the last clean-clone run of ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +221,89 @@ of this project that covers each finding.
        four times the crossover, and the crossover near 1.5 MHz at most.
      - ``rail_phase_margin`` (rail bench, loop broken at the divider tap
        with a series probe, idle and peak load) at every corner.
+   * - R22
+     - ``device_stress`` read 2.14 V at tt, 2.07 V at ss_cold and 2.08 V at
+       ff_hot on the 1.6 V rail. The twelve worst devices were all inside
+       kit cells of the logic, whose floating stack nodes are clamped about
+       0.5 V above the cell's rail, and three attempts on vdda failed.
+     - high
+     - Every kit cell runs from vddl = 9/8·vref = 1.35 V, made by
+       ``spice/logic_ldo.spice``. ``spice/level_up.spice`` takes trk, dbl,
+       the comparator clock, the code and eoc up to vdda, and every input of
+       a kit cell swings from a vddl driver. The blocks on vdda are
+       hand-written, or kit buffers with no series stack.
+     - ``device_stress`` (stress bench, whole ADC from the one-period vdd
+       ramp) and ``logic_cell_stress`` (cell_stress bench) at every corner,
+       and ``shifter_stress`` (shifter bench, at most 1.95 V).
+   * - R23
+     - With no load at ff_hot the core LDO's output rose to 1.79 V, because
+       the pass device leaks more than the divider draws.
+     - medium
+     - Each LDO has a bleeder that copies the leakage of an off replica of
+       its pass device through a current mirror, so it draws tens of nA at
+       tt and several µA at ff_hot.
+     - ``rail_no_load`` and ``logic_rail_no_load`` (rail bench, each rail
+       with no load, at most 3 % above its level at idle load) at every
+       corner.
+   * - R25
+     - The clean-clone CI took 31.6 minutes and 178 CPU-minutes. ``signoff
+       run -j 6`` with four ngspice runs inside each conversion bench loaded
+       8 cores to 14, and ngspice dropped the stress deck's save line of
+       about 1100 nodes and saved every node.
+     - high
+     - ``.ci/run`` chooses ``signoff run -j`` and the runs of each command
+       bench (``NAIAD_RUNS_AT_ONCE``) together from ``nproc``, so that no
+       more ngspice runs than cores are active. The save list is split
+       into lines of 100 and a log with "too many args" fails the run. The
+       conversion runs power up from the vdd ramp, which removes an
+       operating point that failed at ss_cold. The README keeps a CPU
+       budget per bench. The conversion stays above 2.5 CPU-minutes a
+       level, because its decisions need a truncation tolerance of 3
+       (failure notes "Conversion run over its CPU budget" and
+       "Conversion decisions at ff_hot set by the truncation tolerance").
+     - The README's CPU table, from the logs of the last clean-clone run.
+   * - R30
+     - A single vddl inverter between the comparator's SR output, or the
+       core rail-good flag, and the logic inverts both, so +0.451 V reads 0
+       and the reset is held while the rail is good.
+     - high
+     - ``spice/level_down.spice`` is two inverters on vddl, so the polarity
+       that ``sar_logic`` reads is unchanged.
+     - ``levels`` at every corner (conversion bench), ``boost_startup``
+       (startup bench, which holds the reset gate), and the shifter bench.
+   * - R31
+     - If vdda came up while vddl was still down, dbl would sit still, the
+       doubler's capacitors would charge to an imbalance, and the first
+       pump edge would put about 2.1 V across its cross-coupled pair at
+       ff_hot.
+     - high
+     - Both LDOs hold their pass gates at ground from the start of the vdd
+       ramp, through a hold path that works below the 0.8 V that the
+       start-up comparators need, so both rails follow vdd together until
+       vddl is let go at about 1.25 V.
+     - The rail bench prints ``rail_gap_v``, the largest vdda − vddl before
+       vddl's release, at every corner, and ``device_stress`` runs from the
+       ramp.
+   * - R32
+     - Released at 1.215 V, the logic LDO runs on to 1.47 to 1.52 V, and
+       its clamped stack nodes then reach 2.00 V.
+     - high
+     - The release is at 1.25 V, the start-up path pulls its gate within a
+       few ns of the tap crossing, and the gate then jumps to a replica
+       level near the idle current, so vddl lands near 1.3 V and the loop
+       takes it the rest of the way.
+     - ``logic_rail_peak`` (rail bench, at most 1.40 V) and
+       ``logic_rail_startup`` at every corner, and ``device_stress`` from
+       the ramp.
+   * - R33
+     - A reset that holds every flip-flop until vddl is above 1.4 V can
+       never release on a 1.35 V rail.
+     - high
+     - vddl is held within ±2 % and the logic rail-good comparator trips at
+       1.296 V, between the 1.28 V of the flow's slowest Liberty view and
+       the lowest regulated vddl. Its pair is 4 × 4 µm, for a 3σ offset of
+       about 6 mV at vddl. The internal reset is rst_n AND both rail-good
+       flags, formed by an and3_1 on vddl.
+     - ``logic_rail_level`` and ``logic_rail_good_trip`` (rail bench) at
+       every corner, and the flow, timed at ``ss_n40C_1v28`` and
+       ``ff_n40C_1v56``.

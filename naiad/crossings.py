@@ -14,22 +14,41 @@ CORNERS = ["ss_cold_typical_rc", "ff_hot_low_vdd", "ss_cold_rc_low", "ff_hot_rc_
 BENCHES = [
     ("core LDO", "rail", "phase_margin_deg", ("min", 45.0), "rail_phase_margin"),
     ("core LDO", "rail", "overshoot_v", ("max", 1.73), "the plan's start-up overshoot"),
+    ("core LDO", "rail", "vdda_noload_pct", ("max", 3.0), "rail_no_load"),
+    ("logic LDO", "rail", "logic_phase_margin_deg", ("min", 45.0), "logic_rail_phase_margin"),
+    ("logic LDO", "rail", "logic_peak_v", ("max", 1.40), "logic_rail_peak"),
+    ("logic LDO", "rail", "vddl_error_pct", ("max", 2.0), "logic_rail_level"),
+    ("logic LDO", "rail", "vddl_noload_pct", ("max", 3.0), "logic_rail_no_load"),
+    ("logic LDO", "rail", "logic_good_trip_v", ("min", 1.28), "logic_rail_good_trip"),
+    ("logic LDO", "rail", "logic_good_trip_v", ("max", 1.32), "logic_rail_good_trip"),
     ("bootstrap pair", "startup", "boost_cycles", ("max", 3.0), "boost_startup"),
     ("comparator", "comparator", "resolve_ns", ("max", 30.0), "comparator_resolve"),
     ("CDAC", "cdac_settle", "settle_ns", ("max", 75.0), "the plan's MSB settling"),
     ("logic and pin receivers", "cell_stress", "max_stress_v", ("max", 2.0), "logic_cell_stress"),
+    ("level shifters", "shifter", "edge_ns", ("max", 1.0), "shifter_edge"),
+    ("level shifters", "shifter", "max_stress_v", ("max", 1.95), "shifter_stress"),
 ]
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+# signoff's summary line names only the first figures, so they are read from
+# the run's own logs, where every "name = number" line stands
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 def figures(bench, corner):
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            return {key: value for key, _, value in (item.partition("=") for item in match.group(3).split(", "))}
-    return {"error": (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]}
+    folder = Path("build/signoff") / f"crossings.sim.{bench}" / "spec" / bench / corner
+    found = {}
+    for name in LOGS:
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    found[match.group(1)] = match.group(2)
+    if not found:
+        return {"error": (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]}
+    return found
 
 
 def judge(value, limit):

@@ -58,9 +58,14 @@ RAIL_PER_VREF = 4 / 3
 LOGIC_RAIL_PER_VREF = 9 / 8
 CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 
-# Gear with a 2 ns step ceiling. A 5 ns ceiling let a flip-flop of the logic
-# change state before its clock edge at tt, and a looser reltol (2e-3) moved
-# a code by one (failure note "Conversion run over its CPU budget").
+# Gear, a truncation tolerance of 3 and a 2 ns step ceiling. At the default
+# trtol of 7 the sampled value at ff_hot was 0.5 mV off and the latch took a
+# wrong decision on 11 mV at its input, so a level moved by two codes; trtol
+# 3, 2 and 1 agree within 0.05 mV. With the default, a 2 ns ceiling let the
+# frame start a cycle late at ss_cold and a 5 ns one let a flip-flop change
+# state before its clock edge, and a reltol of 2e-3 moved a code by one
+# (failure note "Conversion run over its CPU budget").
+TRUNCATION_TOLERANCE = 3
 STEP_CEILING_NS = 2
 
 
@@ -126,7 +131,7 @@ def deck(env, differential, frames, saves, extra_control="", ramp=None, root="."
 * of the flip-flops at each clock edge, and at ff_hot that ringing flipped a
 * step flag on a falling edge (failure note "A step flag flips on a falling
 * clock edge" in doc/failures).
-.options method=gear
+.options method=gear trtol={TRUNCATION_TOLERANCE}
 .control
 save {' '.join(saves)}
 tran 1n {stop:.3f}n 0 {STEP_CEILING_NS}n

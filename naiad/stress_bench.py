@@ -58,6 +58,9 @@ Cy2 y2 0 1f
     return text, 300.0
 
 
+# step ceiling of the stress run
+STEP_CEILING_NS = 1
+
 # ngspice drops a save line of about 1100 arguments and then saves every node
 SAVES_PER_LINE = 100
 
@@ -102,12 +105,13 @@ def main(argv=None):
         nodes = sorted(set(nodes) | {"eoc", *runner.CODE_BITS})
     deck = f"""* naiad-sampler stress run
 .include circuit.spice
-* Gear and a 0.5 ns step ceiling, because trapezoidal ringing on the small
-* internal nodes reads as false overshoot.
+* Gear, because trapezoidal ringing on the small internal nodes reads as
+* false overshoot. A 1 ns ceiling read within 8 mV of a 0.5 ns one at tt in
+* 70 % of its CPU time (failure note "Conversion run over its CPU budget").
 .options method=gear
 .control
 {save_lines(nodes)}
-tran 0.5n {stop:.3f}n
+tran 0.5n {stop:.3f}n 0 {STEP_CEILING_NS}n
 write stress.raw
 .endc
 .end

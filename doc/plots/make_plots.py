@@ -69,21 +69,23 @@ def model_linearity(spec, target):
 
 
 def rail_loop(spec, target):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
-    for corner in CORNERS:
-        for load, style in (("idle", "--"), ("peak", "-")):
-            data = np.loadtxt(spec / "rail" / corner / f"loop_{load}.txt")
-            frequency, gain, phase = data[:, 0], data[:, 1], data[:, 3]
-            upper.semilogx(frequency, 20 * np.log10(gain), style, linewidth=0.9, label=f"{corner}, {load} load")
-            lower.semilogx(frequency, phase, style, linewidth=0.9)
-    upper.axhline(0, color="black", linewidth=0.5)
-    upper.set_ylabel("loop gain (dB)")
-    lower.set_ylabel("phase (deg)")
-    lower.set_xlabel("frequency (Hz)")
-    upper.set_title("Core LDO, loop broken at the divider tap")
-    upper.legend(fontsize=7, ncol=2)
-    for axes in (upper, lower):
-        axes.grid(alpha=0.3, which="both")
+    figure, axes = plt.subplots(2, 2, figsize=(9.6, 5.0), sharex=True)
+    for column, (prefix, title) in enumerate((("", "Core LDO"), ("logic_", "Logic LDO"))):
+        upper, lower = axes[0, column], axes[1, column]
+        for corner in CORNERS:
+            for load, style in (("idle", "--"), ("peak", "-")):
+                data = np.loadtxt(spec / "rail" / corner / f"{prefix}loop_{load}.txt")
+                frequency, gain, phase = data[:, 0], data[:, 1], data[:, 3]
+                upper.semilogx(frequency, 20 * np.log10(gain), style, linewidth=0.9, label=f"{corner}, {load} load")
+                lower.semilogx(frequency, phase, style, linewidth=0.9)
+        upper.axhline(0, color="black", linewidth=0.5)
+        upper.set_ylabel("loop gain (dB)")
+        lower.set_ylabel("phase (deg)")
+        lower.set_xlabel("frequency (Hz)")
+        upper.set_title(f"{title}, loop broken at the divider tap")
+        upper.legend(fontsize=7, ncol=2)
+        for panel in (upper, lower):
+            panel.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(target, dpi=100)
     plt.close(figure)

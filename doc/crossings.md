@@ -15,28 +15,64 @@ schematics, and the bootstrap pair and the kit cells from their extracted layout
 | Block | Bench | Crossing | Figure | Value | Result | Limit from |
 |---|---|---|---|---|---|---|
 | core LDO | rail | ss_cold_typical_rc | phase_margin_deg | 115.1 (at least 45) | met | rail_phase_margin |
-| core LDO | rail | ff_hot_low_vdd | phase_margin_deg | 114.7 (at least 45) | met | rail_phase_margin |
+| core LDO | rail | ff_hot_low_vdd | phase_margin_deg | 118.1 (at least 45) | met | rail_phase_margin |
 | core LDO | rail | ss_cold_rc_low | phase_margin_deg | 115 (at least 45) | met | rail_phase_margin |
-| core LDO | rail | ff_hot_rc_high | phase_margin_deg | 70.25 (at least 45) | met | rail_phase_margin |
-| core LDO | rail | ss_cold_typical_rc | overshoot_v | 1.581 (at most 1.73) | met | the plan's start-up overshoot |
-| core LDO | rail | ff_hot_low_vdd | overshoot_v | 1.565 (at most 1.73) | met | the plan's start-up overshoot |
-| core LDO | rail | ss_cold_rc_low | overshoot_v | 1.585 (at most 1.73) | met | the plan's start-up overshoot |
-| core LDO | rail | ff_hot_rc_high | overshoot_v | 1.672 (at most 1.73) | met | the plan's start-up overshoot |
-| bootstrap pair | startup | ss_cold_typical_rc | boost_cycles | 2.059 (at most 3) | met | boost_startup |
-| bootstrap pair | startup | ff_hot_low_vdd | boost_cycles | 1.027 (at most 3) | met | boost_startup |
-| bootstrap pair | startup | ss_cold_rc_low | boost_cycles | 2.182 (at most 3) | met | boost_startup |
-| bootstrap pair | startup | ff_hot_rc_high | boost_cycles | 1.014 (at most 3) | met | boost_startup |
+| core LDO | rail | ff_hot_rc_high | phase_margin_deg | 69.33 (at least 45) | met | rail_phase_margin |
+| core LDO | rail | ss_cold_typical_rc | overshoot_v | 1.588 (at most 1.73) | met | the plan's start-up overshoot |
+| core LDO | rail | ff_hot_low_vdd | overshoot_v | 1.571 (at most 1.73) | met | the plan's start-up overshoot |
+| core LDO | rail | ss_cold_rc_low | overshoot_v | 1.591 (at most 1.73) | met | the plan's start-up overshoot |
+| core LDO | rail | ff_hot_rc_high | overshoot_v | 1.683 (at most 1.73) | met | the plan's start-up overshoot |
+| core LDO | rail | ss_cold_typical_rc | vdda_noload_pct | 0.3961 (at most 3) | met | rail_no_load |
+| core LDO | rail | ff_hot_low_vdd | vdda_noload_pct | 0.5216 (at most 3) | met | rail_no_load |
+| core LDO | rail | ss_cold_rc_low | vdda_noload_pct | 0.3813 (at most 3) | met | rail_no_load |
+| core LDO | rail | ff_hot_rc_high | vdda_noload_pct | 1.613 (at most 3) | met | rail_no_load |
+| logic LDO | rail | ss_cold_typical_rc | logic_phase_margin_deg | 75.11 (at least 45) | met | logic_rail_phase_margin |
+| logic LDO | rail | ff_hot_low_vdd | logic_phase_margin_deg | 78.6 (at least 45) | met | logic_rail_phase_margin |
+| logic LDO | rail | ss_cold_rc_low | logic_phase_margin_deg | 71.94 (at least 45) | met | logic_rail_phase_margin |
+| logic LDO | rail | ff_hot_rc_high | logic_phase_margin_deg | 80.91 (at least 45) | met | logic_rail_phase_margin |
+| logic LDO | rail | ss_cold_typical_rc | logic_peak_v | 1.359 (at most 1.4) | met | logic_rail_peak |
+| logic LDO | rail | ff_hot_low_vdd | logic_peak_v | 1.358 (at most 1.4) | met | logic_rail_peak |
+| logic LDO | rail | ss_cold_rc_low | logic_peak_v | 1.362 (at most 1.4) | met | logic_rail_peak |
+| logic LDO | rail | ff_hot_rc_high | logic_peak_v | 1.364 (at most 1.4) | met | logic_rail_peak |
+| logic LDO | rail | ss_cold_typical_rc | vddl_error_pct | 0.09703 (at most 2) | met | logic_rail_level |
+| logic LDO | rail | ff_hot_low_vdd | vddl_error_pct | 0.3136 (at most 2) | met | logic_rail_level |
+| logic LDO | rail | ss_cold_rc_low | vddl_error_pct | 0.09846 (at most 2) | met | logic_rail_level |
+| logic LDO | rail | ff_hot_rc_high | vddl_error_pct | 0.4646 (at most 2) | met | logic_rail_level |
+| logic LDO | rail | ss_cold_typical_rc | vddl_noload_pct | 0.03758 (at most 3) | met | logic_rail_no_load |
+| logic LDO | rail | ff_hot_low_vdd | vddl_noload_pct | 0.1752 (at most 3) | met | logic_rail_no_load |
+| logic LDO | rail | ss_cold_rc_low | vddl_noload_pct | 0.03378 (at most 3) | met | logic_rail_no_load |
+| logic LDO | rail | ff_hot_rc_high | vddl_noload_pct | 0.2337 (at most 3) | met | logic_rail_no_load |
+| logic LDO | rail | ss_cold_typical_rc | logic_good_trip_v | 1.296 (at least 1.28) | met | logic_rail_good_trip |
+| logic LDO | rail | ff_hot_low_vdd | logic_good_trip_v | 1.296 (at least 1.28) | met | logic_rail_good_trip |
+| logic LDO | rail | ss_cold_rc_low | logic_good_trip_v | 1.296 (at least 1.28) | met | logic_rail_good_trip |
+| logic LDO | rail | ff_hot_rc_high | logic_good_trip_v | 1.296 (at least 1.28) | met | logic_rail_good_trip |
+| logic LDO | rail | ss_cold_typical_rc | logic_good_trip_v | 1.296 (at most 1.32) | met | logic_rail_good_trip |
+| logic LDO | rail | ff_hot_low_vdd | logic_good_trip_v | 1.296 (at most 1.32) | met | logic_rail_good_trip |
+| logic LDO | rail | ss_cold_rc_low | logic_good_trip_v | 1.296 (at most 1.32) | met | logic_rail_good_trip |
+| logic LDO | rail | ff_hot_rc_high | logic_good_trip_v | 1.296 (at most 1.32) | met | logic_rail_good_trip |
+| bootstrap pair | startup | ss_cold_typical_rc | boost_cycles | 2.052 (at most 3) | met | boost_startup |
+| bootstrap pair | startup | ff_hot_low_vdd | boost_cycles | 1.029 (at most 3) | met | boost_startup |
+| bootstrap pair | startup | ss_cold_rc_low | boost_cycles | 2.096 (at most 3) | met | boost_startup |
+| bootstrap pair | startup | ff_hot_rc_high | boost_cycles | 1.016 (at most 3) | met | boost_startup |
 | comparator | comparator | ss_cold_typical_rc | resolve_ns | 0.8434 (at most 30) | met | comparator_resolve |
-| comparator | comparator | ff_hot_low_vdd | resolve_ns | 0.3649 (at most 30) | met | comparator_resolve |
+| comparator | comparator | ff_hot_low_vdd | resolve_ns | 0.3687 (at most 30) | met | comparator_resolve |
 | comparator | comparator | ss_cold_rc_low | resolve_ns | 0.9025 (at most 30) | met | comparator_resolve |
-| comparator | comparator | ff_hot_rc_high | resolve_ns | 0.3623 (at most 30) | met | comparator_resolve |
+| comparator | comparator | ff_hot_rc_high | resolve_ns | 0.3534 (at most 30) | met | comparator_resolve |
 | CDAC | cdac_settle | ss_cold_typical_rc | settle_ns | 11.42 (at most 75) | met | the plan's MSB settling |
-| CDAC | cdac_settle | ff_hot_low_vdd | settle_ns | 9.606 (at most 75) | met | the plan's MSB settling |
+| CDAC | cdac_settle | ff_hot_low_vdd | settle_ns | 9.612 (at most 75) | met | the plan's MSB settling |
 | CDAC | cdac_settle | ss_cold_rc_low | settle_ns | 9.657 (at most 75) | met | the plan's MSB settling |
-| CDAC | cdac_settle | ff_hot_rc_high | settle_ns | 11.24 (at most 75) | met | the plan's MSB settling |
-| logic and pin receivers | cell_stress | ss_cold_typical_rc | max_stress_v | 1.942 (at most 2) | met | logic_cell_stress |
-| logic and pin receivers | cell_stress | ff_hot_low_vdd | max_stress_v | 1.901 (at most 2) | met | logic_cell_stress |
-| logic and pin receivers | cell_stress | ss_cold_rc_low | max_stress_v | 1.943 (at most 2) | met | logic_cell_stress |
-| logic and pin receivers | cell_stress | ff_hot_rc_high | max_stress_v | 1.907 (at most 2) | met | logic_cell_stress |
+| CDAC | cdac_settle | ff_hot_rc_high | settle_ns | 11.33 (at most 75) | met | the plan's MSB settling |
+| logic and pin receivers | cell_stress | ss_cold_typical_rc | max_stress_v | 1.747 (at most 2) | met | logic_cell_stress |
+| logic and pin receivers | cell_stress | ff_hot_low_vdd | max_stress_v | 1.628 (at most 2) | met | logic_cell_stress |
+| logic and pin receivers | cell_stress | ss_cold_rc_low | max_stress_v | 1.747 (at most 2) | met | logic_cell_stress |
+| logic and pin receivers | cell_stress | ff_hot_rc_high | max_stress_v | 1.604 (at most 2) | met | logic_cell_stress |
+| level shifters | shifter | ss_cold_typical_rc | edge_ns | 0.1743 (at most 1) | met | shifter_edge |
+| level shifters | shifter | ff_hot_low_vdd | edge_ns | 0.1778 (at most 1) | met | shifter_edge |
+| level shifters | shifter | ss_cold_rc_low | edge_ns | 0.1743 (at most 1) | met | shifter_edge |
+| level shifters | shifter | ff_hot_rc_high | edge_ns | 0.1776 (at most 1) | met | shifter_edge |
+| level shifters | shifter | ss_cold_typical_rc | max_stress_v | 1.723 (at most 1.95) | met | shifter_stress |
+| level shifters | shifter | ff_hot_low_vdd | max_stress_v | 1.676 (at most 1.95) | met | shifter_stress |
+| level shifters | shifter | ss_cold_rc_low | max_stress_v | 1.723 (at most 1.95) | met | shifter_stress |
+| level shifters | shifter | ff_hot_rc_high | max_stress_v | 1.688 (at most 1.95) | met | shifter_stress |
 
-0 of 24 figures missed.
+0 of 60 figures missed.

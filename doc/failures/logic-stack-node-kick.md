@@ -6,4 +6,6 @@ The node is the middle of a series stack. In dfrtp_1 it is a_651_413#, between t
 
 We tried the pin receiver's output stage at half and at twice its width, because the edge rate of the clock and data into the flip-flop sets the kick. Neither helped (2.097 V and 2.040 V at tt against 2.011 V), and the original size stays. Moving vdda lower would cost the bootstrap drive and the comparator's headroom at ss_cold, and a flip-flop without floating stack nodes is not in the kit's hd library. The rows `device_stress` and `logic_cell_stress` stay in `signoff/pending` with these figures.
 
+The fix came with the logic rail. Every kit cell now runs from vddl, 1.35 V from a second LDO, with level shifters up to vdda for the phases and outputs and two vddl inverters down for the decision and the core rail-good flag. The clamp stays about 0.5 V above the cell's rail, so the stack nodes now stop near 1.85 V. The stress run of the whole ADC reads 1.863 V at tt, 1.969 V at ss_cold and 1.985 V at ff_hot (`signoff sim signoff/naiad.toml stress` at each corner), where the worst devices are now the bootstrap pair at ss_cold and devices that hold vdd itself at ff_hot. The cell stress bench, with its flip-flop and receivers on vddl, reads 1.620, 1.747 and 1.604 V.
+
 Every figure here is from the schematic of the project's blocks, the extracted bootstrap pair and the kit cells extracted by Magic, from `signoff sim` runs of the named benches.

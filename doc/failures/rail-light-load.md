@@ -6,4 +6,6 @@ In the product the rail always carries the comparator's bias and preamplifier, a
 
 The regulator still depends on that load. A bleeder of a few tens of µA inside the LDO, or a pull-up of the pass gate to vdd, would make it safe on its own, and this should be done before the LDO is used with another load.
 
+Both LDOs now carry a bleeder that copies the pass device's leakage (failure note "Core rail bleeder of fixed bias units"), and the cell stress bench has no stand-in load. With no load at ff_hot vdda stays 1.94 % and vddl 0.23 % above their levels at idle load (`signoff sim signoff/naiad.toml rail --corner ff_hot`).
+
 Every figure here is from the schematic (`signoff sim signoff/naiad.toml cell_stress --corner ff_hot` and a scratch rerun of its deck).
