@@ -27,6 +27,26 @@ meas tran supply_avg avg i(vdd) from={begin:.4e} to={end:.4e}
 meas tran reference_avg avg i(vref) from={begin:.4e} to={end:.4e}"""
 
 
+# A level whose input lies near a transition of the model can differ by a code
+# from the transistors while both are right to a fraction of an LSB, so the
+# model also sweeps a few LSB around each level.
+SWEEP_SPAN_LSB = 3
+SWEEP_STEP_LSB = 0.05
+
+
+def transition_distances(image, folder, parameter_text):
+    """Distance in LSB from each level to the model's nearest transition."""
+    offsets = np.arange(-SWEEP_SPAN_LSB, SWEEP_SPAN_LSB + SWEEP_STEP_LSB / 2, SWEEP_STEP_LSB)
+    grid = [level + offsets * levels.LSB for level in levels.LEVELS]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "levels.txt").write_text("".join(f"{value:.7f}\n" for inputs in grid for value in inputs))
+    swept = model.run_model(image, folder, parameter_text, [f"+levels={folder / 'levels.txt'}"])
+    if len(swept) != len(offsets) * len(grid):
+        raise runner.RunError(f"the model sweep gave {len(swept)} codes for {len(offsets) * len(grid)} inputs")
+    swept = np.reshape(swept, (len(grid), len(offsets)))
+    return [levels.nearest_transition(inputs, row, level) for inputs, row, level in zip(grid, swept, levels.LEVELS)]
+
+
 def read_power(log, vdd, vref):
     values = {}
     for line in log.splitlines():
@@ -72,8 +92,12 @@ def main():
     if len(predicted) != len(levels.LEVELS):
         raise runner.RunError(f"the model gave {len(predicted)} codes for {len(levels.LEVELS)} levels")
     differences = [model_code - codes[level] for model_code, level in zip(predicted, levels.LEVELS)]
-    for level, model_code, difference in zip(levels.LEVELS, predicted, differences):
-        print(f"level {level:+.6f} V: model code {model_code}, model minus transistors {difference:+d}")
+    distances = transition_distances(image, base / "model" / "sweep", quiet)
+    for level, model_code, difference, distance in zip(levels.LEVELS, predicted, differences, distances):
+        side = "above" if distance > 0 else "below"
+        print(f"level {level:+.6f} V: transistors {codes[level]}, model {model_code}, model minus transistors {difference:+d}, "
+              f"nearest model transition {abs(distance):.2f} LSB {side}")
+    print(f"largest difference {max(differences, key=abs):+d} LSB")
     for level, error in zip(levels.LEVELS, result["errors_lsb"]):
         print(f"level {level:+.6f} V: endpoint-corrected error {error:+.2f} LSB")
     print(f"CPU time of the eight runs and the two block runs: {seconds / 60:.2f} min")

@@ -49,3 +49,26 @@ def figures(codes):
         "gain_error_pct": float((slope - 1) * 100),
         "errors_lsb": errors,
     }
+
+
+def nearest_transition(inputs, codes, level):
+    """Signed distance in LSB from `level` to the nearest code transition of a sweep.
+
+    `inputs` rise strictly and `codes` holds the code converted at each. A
+    transition sits midway between two neighbouring inputs whose codes differ,
+    and the distance is positive where it lies above the level.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    if inputs.ndim != 1 or inputs.shape != codes.shape or len(inputs) < 2:
+        raise LevelError("a sweep needs as many codes as inputs, two at least")
+    if np.any(np.diff(inputs) <= 0):
+        raise LevelError("the inputs of a sweep must rise")
+    if not inputs[0] <= level <= inputs[-1]:
+        raise LevelError(f"level {level:+.6f} V lies outside its sweep")
+    changes = np.nonzero(np.diff(codes) != 0)[0]
+    if len(changes) == 0:
+        raise LevelError(f"no transition in the sweep around {level:+.6f} V")
+    edges = (inputs[changes] + inputs[changes + 1]) / 2
+    distances = (edges - level) / LSB
+    return float(distances[np.argmin(np.abs(distances))])

@@ -1,9 +1,11 @@
 """Whole-ADC transistor runs for the command benches."""
 
+import fcntl
 import os
 import re
 import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -142,10 +144,10 @@ tran 1n {stop:.3f}n 0 {STEP_CEILING_NS}n
 
 
 def runs_at_once():
-    """ngspice runs that one command bench may start side by side.
+    """Most ngspice runs that one command bench starts side by side.
 
-    CI sets NAIAD_RUNS_AT_ONCE together with `signoff run -j`, so that their
-    product stays within the cores. Each whole-ADC run holds about 1.4 GB.
+    CI sets NAIAD_RUNS_AT_ONCE to one more than its spare cores, and the spare
+    cores then decide. Each whole-ADC run holds about 1.4 GB.
     """
     cores = len(os.sched_getaffinity(0))
     value = os.environ.get("NAIAD_RUNS_AT_ONCE")
@@ -156,28 +158,85 @@ def runs_at_once():
     return min(int(value), cores)
 
 
+class SpareCores:
+    """Cores that the command benches of one CI run share beyond their own.
+
+    NAIAD_SPARE_CORES names a folder with one file a spare core, and a run
+    holds a core while it holds the lock of its file. Each bench runs its first
+    ngspice on its own signoff slot and every further one on a spare core, so
+    a bench left alone at the end of a run takes every core that has come free.
+    """
+
+    def __init__(self):
+        folder = os.environ.get("NAIAD_SPARE_CORES")
+        self.files = []
+        if folder:
+            self.files = sorted(Path(folder).glob("core*"))
+            if not self.files:
+                raise RunError(f"NAIAD_SPARE_CORES names {folder}, which holds no core files")
+        self.held = {}
+
+    def take(self):
+        """A lock on a free spare core, or None when every one is held."""
+        for path in self.files:
+            if path in self.held:
+                continue
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            self.held[path] = handle
+            return path
+        return None
+
+    def give(self, path):
+        if path is not None:
+            self.held.pop(path).close()
+
+
+# seconds between looks for a spare core while runs wait
+SPARE_POLL_SECONDS = 2
+
+
 def run_all(jobs):
     """Run (folder, deck text) pairs side by side, one ngspice each; CPU seconds of all."""
     limit = runs_at_once()
+    spare = SpareCores()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     waiting = list(jobs)
     running = []
     failures = []
     while waiting or running:
         while waiting and len(running) < limit:
+            core = None
+            if running and spare.files:
+                core = spare.take()
+                if core is None:
+                    break
             folder, text = waiting.pop(0)
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text(SPICEINIT)
             (folder / "run.spice").write_text(text)
             log = open(folder / "run.log", "w")
-            running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
-        # the first run to end frees its core; no clock of our own, because
-        # signoff's `minutes` bounds the whole command
-        pid, status = os.wait()
-        index = next((k for k, (_, _, process) in enumerate(running) if process.pid == pid), None)
+            process = subprocess.Popen(["ngspice", "-b", "run.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running.append((folder, log, process, core))
+        # The first run to end frees its core. While runs wait for a spare
+        # core, look again every few seconds; signoff's `minutes` bounds the
+        # whole command, so there is no clock of our own.
+        if waiting and spare.files and len(running) < limit:
+            pid, status = os.waitpid(-1, os.WNOHANG)
+            if pid == 0:
+                time.sleep(SPARE_POLL_SECONDS)
+                continue
+        else:
+            pid, status = os.wait()
+        index = next((k for k, (_, _, process, _) in enumerate(running) if process.pid == pid), None)
         if index is None:
             continue
-        folder, log, process = running.pop(index)
+        folder, log, process, core = running.pop(index)
+        spare.give(core)
         process.returncode = code = os.waitstatus_to_exitcode(status)
         log.close()
         text = (folder / "run.log").read_text(errors="replace")

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from naiad import levels
@@ -57,3 +58,38 @@ def test_code_out_of_range_raises():
     codes[0.751172] = 1024
     with pytest.raises(levels.LevelError):
         levels.figures(codes)
+
+
+def staircase(edges_lsb, level, step_lsb=0.05, span_lsb=3):
+    """Inputs around `level` and the codes of a converter with transitions at `edges_lsb` from it."""
+    offsets = np.arange(-span_lsb, span_lsb + step_lsb / 2, step_lsb)
+    inputs = level + offsets * levels.LSB
+    codes = 100 + np.searchsorted(np.sort(edges_lsb), offsets)
+    return inputs, codes
+
+
+@pytest.mark.parametrize("edges, expected", [([-0.6, 0.4], 0.4), ([-0.3, 0.8], -0.3), ([0.9, -1.7], 0.9)])
+def test_nearest_transition_known_distance(edges, expected):
+    inputs, codes = staircase(edges, 0.151172)
+    assert levels.nearest_transition(inputs, codes, 0.151172) == pytest.approx(expected, abs=0.03)
+
+
+def test_nearest_transition_unit_is_lsb():
+    inputs, codes = staircase([1.5], -0.451172)
+    assert levels.nearest_transition(inputs, codes, -0.451172) == pytest.approx(1.5, abs=0.03)
+
+
+def test_nearest_transition_without_one_raises():
+    inputs, codes = staircase([], 0.0)
+    with pytest.raises(levels.LevelError):
+        levels.nearest_transition(inputs, codes, 0.0)
+
+
+def test_nearest_transition_garbled_sweep_raises():
+    inputs, codes = staircase([0.2], 0.0)
+    with pytest.raises(levels.LevelError):
+        levels.nearest_transition(inputs[::-1], codes, 0.0)
+    with pytest.raises(levels.LevelError):
+        levels.nearest_transition(inputs, codes[:-1], 0.0)
+    with pytest.raises(levels.LevelError):
+        levels.nearest_transition(inputs, codes, 1.0)

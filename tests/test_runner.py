@@ -32,3 +32,35 @@ def test_runs_at_once_refuses_a_garbled_setting(monkeypatch, value):
     monkeypatch.setenv("NAIAD_RUNS_AT_ONCE", value)
     with pytest.raises(runner.RunError):
         runner.runs_at_once()
+
+
+def test_spare_cores_are_taken_once_each(monkeypatch, tmp_path):
+    for k in range(2):
+        (tmp_path / f"core{k}").touch()
+    monkeypatch.setenv("NAIAD_SPARE_CORES", str(tmp_path))
+    first, second = runner.SpareCores(), runner.SpareCores()
+    taken = [first.take(), second.take()]
+    assert None not in taken and taken[0] != taken[1]
+    assert first.take() is None and second.take() is None
+    first.give(taken[0])
+    assert second.take() == taken[0]
+
+
+def test_spare_cores_without_files_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("NAIAD_SPARE_CORES", str(tmp_path))
+    with pytest.raises(runner.RunError):
+        runner.SpareCores()
+
+
+def test_run_all_waits_for_a_spare_core(monkeypatch, tmp_path):
+    """Two runs with no spare core free run one after the other, and both end."""
+    (tmp_path / "cores").mkdir()
+    (tmp_path / "cores" / "core0").touch()
+    monkeypatch.setenv("NAIAD_SPARE_CORES", str(tmp_path / "cores"))
+    monkeypatch.setenv("NAIAD_RUNS_AT_ONCE", "2")
+    holder = runner.SpareCores()
+    assert holder.take() is not None
+    monkeypatch.setattr(runner, "SPARE_POLL_SECONDS", 0.05)
+    deck = "* test\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    runner.run_all([(tmp_path / "one", deck), (tmp_path / "two", deck)])
+    assert (tmp_path / "one" / "run.log").exists() and (tmp_path / "two" / "run.log").exists()
