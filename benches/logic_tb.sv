@@ -25,6 +25,7 @@ module logic_tb;
     int ref_frames = 0;
     logic ref_start_q = 1'b0;
     logic ref_pump_off = 1'b0;
+    logic ref_load = 1'b0;
     logic ref_eoc = 1'b0;
     int frame_code = 0;
     real frame_volts = 0.0;
@@ -90,10 +91,10 @@ module logic_tb;
             ref_cycle = -1;
             ref_start_q = 1'b0;
             ref_pump_off = 1'b0;
-            ref_eoc = 1'b0;
+            ref_load = 1'b0;
         end else begin
-            ref_eoc = ref_cycle == FRAME - 1;
-            if (ref_eoc) begin
+            ref_load = ref_cycle == FRAME - 1;
+            if (ref_load) begin
                 eoc_code = frame_code;
                 eoc_volts = frame_volts;
                 eoc_known = 1'b1;
@@ -108,6 +109,12 @@ module logic_tb;
             ref_pump_off = ref_cycle >= 0 ? (ref_cycle == 0 || ref_cycle == FRAME - 1) : start;
             ref_start_q = start;
         end
+    end
+
+    // eoc follows the load at the next falling edge
+    always @(negedge clk or negedge rst_n) begin
+        if (!rst_n) ref_eoc = 1'b0;
+        else ref_eoc = ref_load;
     end
 
     // The next level goes on in the low half of the track cycle, an eighth
@@ -179,6 +186,45 @@ module logic_tb;
         if (dut.logic_core.trk === 1'b1 && last_trk !== 1'b1) trk_rises.push_back(clock_count);
         last_eoc = eoc;
         last_trk = dut.logic_core.trk;
+    end
+
+    // code timing against eoc
+    // The clock's half period rounds to 83.333 ns at this precision, so the
+    // setup and width checks allow 1 ps. The checks pause while the output
+    // monitor does, because a forced counter state can decode cycle 11 on two
+    // clocks in a row.
+    localparam realtime ROUNDING = 0.001;
+    realtime code_changed_at = 0.0;
+    realtime eoc_rose_at = 0.0;
+    realtime eoc_fell_at = -1.0;
+
+    always @(code) begin
+        if (tracking && rst_n === 1'b1) begin
+            group_checks++;
+            if (eoc !== 1'b0 || $realtime == eoc_fell_at)
+                fail($sformatf("code changed to %0d while eoc was high", code));
+        end
+        code_changed_at = $realtime;
+    end
+
+    always @(posedge eoc) begin
+        eoc_rose_at = $realtime;
+        if (tracking && rst_n === 1'b1) begin
+            group_checks++;
+            if ($realtime - code_changed_at < PERIOD / 2 - ROUNDING)
+                fail($sformatf("code changed %.3f ns before eoc rose", $realtime - code_changed_at));
+        end
+    end
+
+    always @(negedge eoc) begin
+        eoc_fell_at = $realtime;
+        if (tracking && rst_n === 1'b1) begin
+            group_checks++;
+            if ($realtime - eoc_rose_at < PERIOD - ROUNDING || $realtime - eoc_rose_at > PERIOD + ROUNDING)
+                fail($sformatf("eoc high for %.3f ns", $realtime - eoc_rose_at));
+            if (code_changed_at >= eoc_rose_at)
+                fail("code changed while eoc was high");
+        end
     end
 
     // groups
@@ -377,8 +423,8 @@ module logic_tb;
         code_queue.delete();
     endtask
 
-    // In the high half of cycle 0 the reset clears the eoc of the first frame
-    // before the monitor reads its code, so that case gives one code less.
+    // In the high half of cycle 0 the reset clears the code of the first frame
+    // before its eoc rises, so that case gives one code less.
     task automatic reset_group();
         begin_group("reset");
         reset_in(6, 1'b0, 3, 150);
@@ -470,6 +516,7 @@ module logic_tb;
             ref_cycle = 0;
             ref_start_q = 1'b1;
             ref_pump_off = 1'b1;
+            ref_load = 1'b1;
             ref_eoc = 1'b1;
             eoc_known = 1'b0;
             tracking = 1'b1;

@@ -37,8 +37,8 @@ the last clean-clone run of ``.ci/run``.
      - The output register loaded at cycle 0 from cleared decisions, and the
        first frame after reset raised eoc on a code never converted.
      - medium
-     - The decisions are held through cycle 11. The output register and eoc
-       load at the edge that closes cycle 11.
+     - The decisions are held through cycle 11. The output register loads
+       at the edge that closes cycle 11, and eoc rises half a cycle later.
      - The conversion bench reads the first frame after reset and finds its
        code only after eoc. ``logic_bench`` checks that no eoc comes before
        a whole frame, and ``logic_reset`` that no output is unknown after

@@ -27,9 +27,15 @@ set_input_delay -clock clk -min 1.0 [get_ports {start rst_n}]
 # DAC controls and code
 # The DAC must settle between the rising edge and the comparator's falling
 # edge, so we give these outputs 10 ns after the rising edge.
-set dac_outputs [get_ports {trk pa[*] pb[*] na[*] nb[*] pu9 nu9 code[*] eoc}]
+set dac_outputs [get_ports {trk pa[*] pb[*] na[*] nb[*] pu9 nu9 code[*]}]
 set_output_delay -clock clk -max [expr {$clk_period - 10.0}] $dac_outputs
 set_output_delay -clock clk -min 0.0 $dac_outputs
+
+# end of conversion
+# eoc leaves a falling-edge flip-flop half a cycle after the code loads, so it
+# gets the same 10 ns after the falling edge.
+set_output_delay -clock clk -clock_fall -max [expr {$clk_period - 10.0}] [get_ports eoc]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports eoc]
 
 # comparator and pump strobes
 # cmp and dbl follow ~clk while enabled, so they switch at both edges. We time

@@ -1,5 +1,5 @@
 // Testbench of the model: back-to-back conversions of a ramp, a sine or a
-// list of levels, with each code written as it is loaded.
+// list of levels, with each code written at the rising edge of eoc.
 `timescale 1ns / 1ps
 
 module model_tb;
@@ -77,15 +77,13 @@ module model_tb;
     end
     always @(negedge dut.logic_core.trk) if (rst_n) frame = frame + 1;
 
-    // codes, in the order of their frames, read away from the loading edge
-    always @(negedge clk) begin
-        if (eoc) begin
-            $fdisplay(output_file, "%0d", code);
-            written = written + 1;
-            if (written == count) begin
-                $fclose(output_file);
-                $finish;
-            end
+    // codes, in the order of their frames, taken at eoc rising as a host would
+    always @(posedge eoc) begin
+        $fdisplay(output_file, "%0d", code);
+        written = written + 1;
+        if (written == count) begin
+            $fclose(output_file);
+            $finish;
         end
     end
 

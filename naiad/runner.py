@@ -84,8 +84,8 @@ def stimulus(vdd, vref, differential, frames, ramp=None):
         supply = f"Vdd vdd_src 0 pwl(0 0 {ramp}n {vdd})"
     else:
         supply = f"Vdd vdd_src 0 {vdd}"
-    # start is taken at the first edge after reset and eoc rises 13 cycles
-    # later, so the run ends just after the last code can be read
+    # start is taken at the first edge after reset and eoc rises 13.5 cycles
+    # later, so the run ends a quarter cycle after the last eoc rises
     stop = reset_end + (frames * CYCLES_PER_FRAME + 2) * period
     lines = f"""
 * supplies through their bench impedances
@@ -198,14 +198,13 @@ def read_table(path, columns):
 
 
 def codes_at_eoc(time_axis, eoc, bits, rail):
-    """Codes held after each rising eoc, read half a clock later (MSB first in `bits`, outputs swinging 0 to `rail`)."""
+    """Codes at each rising eoc's mid-rail crossing, as a host captures them (MSB first in `bits`, outputs swinging 0 to `rail`)."""
     high = eoc > rail / 2
     rising = np.nonzero(~high[:-1] & high[1:])[0]
     codes = []
     for index in rising:
-        when = time_axis[index] + CLOCK_PERIOD / 2
-        if when > time_axis[-1]:
-            continue
+        fraction = (rail / 2 - eoc[index]) / (eoc[index + 1] - eoc[index])
+        when = time_axis[index] + fraction * (time_axis[index + 1] - time_axis[index])
         levels = [np.interp(when, time_axis, bit) for bit in bits.T]
         if any(abs(level - rail / 2) < rail * 0.3 for level in levels):
             raise RunError(f"a code bit is between the rails at {when * 1e9:.1f} ns")

@@ -4,7 +4,8 @@
 // every act[k] clear while it is not. Cycle 0 tracks, cycles 1 to 10 each take
 // one comparator decision into d[k], and step k of the DAC moves from cycle k+1
 // to cycle 10 under act[k], so act = 0 is the reset pattern. The output
-// register and eoc load at the edge that closes cycle 11.
+// register loads at the edge that closes cycle 11, and eoc rises at the
+// falling edge half a cycle later and stays high for one cycle.
 module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -32,6 +33,7 @@ module sar_logic (
     logic        start_q;
     logic        bit_cycle;
     logic        pump_off;
+    logic        loaded;
     logic [10:1] d;
     logic [9:1]  act;
 
@@ -114,13 +116,21 @@ module sar_logic (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= '0;
-            eoc <= 1'b0;
+            loaded <= 1'b0;
         end else begin
-            eoc <= run && cycle[11];
+            loaded <= run && cycle[11];
             if (run && cycle[11]) begin
                 for (int k = 1; k <= 10; k++) code[10-k] <= d[k];
             end
         end
+    end
+
+    // end of conversion
+    // eoc is retimed to the falling edge so that a host capturing the code on
+    // eoc rising has half a cycle of setup, whatever the skew of the shifters.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) eoc <= 1'b0;
+        else eoc <= loaded;
     end
 
 endmodule

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from naiad import runner, stress_bench
@@ -32,3 +33,39 @@ def test_runs_at_once_refuses_a_garbled_setting(monkeypatch, value):
     monkeypatch.setenv("NAIAD_RUNS_AT_ONCE", value)
     with pytest.raises(runner.RunError):
         runner.runs_at_once()
+
+
+def edge(time_axis, start_ns, rise_ns, low, high):
+    """A ramp from low to high that begins at start_ns and lasts rise_ns."""
+    return np.interp(time_axis, [start_ns * 1e-9, (start_ns + rise_ns) * 1e-9], [low, high])
+
+
+def conversion_waveforms(code_switch_ns):
+    # eoc crosses mid-rail at 200.5 ns, and the code goes from 0b1010000101 to 0b0101111010
+    rail = 1.6
+    time_axis = np.arange(0, 400e-9, 0.1e-9)
+    eoc = edge(time_axis, 200, 1, 0, rail)
+    old, new = 0b1010000101, 0b0101111010
+    bits = np.column_stack([
+        edge(time_axis, code_switch_ns, 1, rail * (old >> k & 1), rail * (new >> k & 1))
+        for k in range(9, -1, -1)
+    ])
+    return time_axis, eoc, bits, rail
+
+
+def test_codes_at_eoc_reads_the_code_at_the_rising_edge():
+    # the next code arrives 1.5 ns after the crossing
+    assert runner.codes_at_eoc(*conversion_waveforms(202)) == [0b1010000101]
+
+
+def test_codes_at_eoc_refuses_a_code_mid_swing_at_the_edge():
+    with pytest.raises(runner.RunError, match="between the rails"):
+        runner.codes_at_eoc(*conversion_waveforms(200))
+
+
+def test_codes_at_eoc_reads_every_pulse():
+    rail = 1.6
+    time_axis = np.arange(0, 1000e-9, 0.1e-9)
+    eoc = edge(time_axis, 100, 1, 0, rail) - edge(time_axis, 266, 1, 0, rail) + edge(time_axis, 600, 1, 0, rail)
+    bits = np.column_stack([np.full(time_axis.shape, rail * (k % 2)) for k in range(10)])
+    assert runner.codes_at_eoc(time_axis, eoc, bits, rail) == [0b0101010101, 0b0101010101]

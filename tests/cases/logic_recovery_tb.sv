@@ -30,7 +30,8 @@ module logic_recovery_tb;
     end
 
     // Mode 0 wakes running with start high, mode 1 idle with start high, and
-    // mode 2 running with start low until clock 30.
+    // mode 2 running with start low until clock 30. Each clock is printed 1 ns
+    // after the falling edge, once eoc has taken its new value.
     task wake(input int mode, input logic [5:0] state);
         rst_n = 1'b0;
         start = 1'b0;
@@ -64,6 +65,7 @@ module logic_recovery_tb;
             $display("wake %0d %06b %0d %06b %b %b %b %09b", mode, state, clock,
                      dut.johnson, dut.run, trk, eoc, dut.act);
             @(negedge clk);
+            #1;
         end
     endtask
 
@@ -73,10 +75,12 @@ module logic_recovery_tb;
         @(negedge clk);
         rst_n = 1'b1;
         start = 1'b1;
+        #1;
         for (int clock = 0; clock < CLOCKS; clock++) begin
             $display("reset %0d %06b %b %b %b %09b", clock, dut.johnson, dut.run,
                      trk, eoc, dut.act);
             @(negedge clk);
+            #1;
         end
 
         for (int mode = 0; mode < 3; mode++)

@@ -21,8 +21,8 @@ naiad-sampler is a 10-bit, 500 kS/s fully differential SAR ADC on SKY130 for the
 | clk | in | 0 to vdd, 6 MHz | 12 cycles a conversion, through a pin receiver |
 | rst_n | in | 0 to vdd | low clears the logic; hold it low for two cycles after power-up |
 | start | in | 0 to vdd | taken at a rising clk edge; held high, conversions run back to back |
-| code9 … code0 | out | 0 to vdda | offset binary, valid from the rising edge of eoc until the next one |
-| eoc | out | 0 to vdda | high for one cycle when a new code is loaded |
+| code9 … code0 | out | 0 to vdda | offset binary, loaded at the edge that closes cycle 11 and held until the next load, 12 cycles later |
+| eoc | out | 0 to vdda | rises at the falling clk edge half a cycle after the code loads and stays high for one cycle, so a host that captures the code on eoc rising has about 83 ns of setup |
 | vdd | supply | 1.62 to 1.98 V | feeds only the LDO and the pin receivers' pass devices |
 | vss | supply | 0 V | |
 
@@ -43,15 +43,17 @@ The signed-off corners are tt (1.8 V, 27 °C, typical R and C), ss_cold (1.62 V,
 
 ## Conversion timing
 
-The logic runs on rising clk edges. A conversion begins one cycle after start is first seen high.
+The logic runs on rising clk edges, except for eoc, which is retimed to the falling edge. A conversion begins one cycle after start is first seen high.
 
 | Cycle | trk | Comparator | DAC and registers |
 |---|---|---|---|
 | 0 | high (track) | idle | bottom plates in the reset pattern |
 | 1 to 10 | low | fires at the falling edge, decision k taken at the next rising edge | step k moves at the start of cycle k+1 |
-| 11 | low | idle | DAC back to the reset pattern, code loaded at the closing edge, eoc high for one cycle |
+| 11 | low | idle | DAC back to the reset pattern, code loaded at the closing edge, eoc high for one cycle from half a cycle later |
 
 The input is sampled at the falling edge of trk, at the start of cycle 1. The top plates then have the high half of each bit cycle (83 ns) to settle before the comparator fires. The first frame after reset gives no eoc until it has completed, so a stale code never appears.
+
+The host should capture the code on the rising edge of eoc. The code and eoc leave through identical level shifters, and their skew depends on the shifters' mismatch and on the load of each pin. Because the code settles half a cycle before eoc rises and does not change until well after eoc falls, a few nanoseconds of skew in either direction are harmless.
 
 ## Results
 
