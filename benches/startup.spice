@@ -4,6 +4,7 @@
 .include spice/cdac.spice
 .include spice/preamp.spice
 .include spice/bias.spice
+.include spice/sar_logic.spice
 
 .param tclk=166.6667n
 .param tramp={tclk}
