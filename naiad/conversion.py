@@ -34,8 +34,8 @@ SWEEP_SPAN_LSB = 3
 SWEEP_STEP_LSB = 0.05
 
 
-def transition_distances(image, folder, parameter_text):
-    """Distance in LSB from each level to the model's nearest transition."""
+def transition_distances(image, folder, parameter_text, sides):
+    """Distance in LSB from each level to the model's nearest transition on its side (0 for either)."""
     offsets = np.arange(-SWEEP_SPAN_LSB, SWEEP_SPAN_LSB + SWEEP_STEP_LSB / 2, SWEEP_STEP_LSB)
     grid = [level + offsets * levels.LSB for level in levels.LEVELS]
     folder.mkdir(parents=True, exist_ok=True)
@@ -44,7 +44,7 @@ def transition_distances(image, folder, parameter_text):
     if len(swept) != len(offsets) * len(grid):
         raise runner.RunError(f"the model sweep gave {len(swept)} codes for {len(offsets) * len(grid)} inputs")
     swept = np.reshape(swept, (len(grid), len(offsets)))
-    return [levels.nearest_transition(inputs, row, level) for inputs, row, level in zip(grid, swept, levels.LEVELS)]
+    return [levels.nearest_transition(inputs, row, level, side) for inputs, row, level, side in zip(grid, swept, levels.LEVELS, sides)]
 
 
 def read_power(log, vdd, vref):
@@ -92,11 +92,17 @@ def main():
     if len(predicted) != len(levels.LEVELS):
         raise runner.RunError(f"the model gave {len(predicted)} codes for {len(levels.LEVELS)} levels")
     differences = [model_code - codes[level] for model_code, level in zip(predicted, levels.LEVELS)]
-    distances = transition_distances(image, base / "model" / "sweep", quiet)
+    # Where the two differ, the model transition that lies toward the
+    # transistors' code tells how far the model would have to move to agree.
+    sides = [int(np.sign(-difference)) for difference in differences]
+    distances = transition_distances(image, base / "model" / "sweep", quiet, sides)
     for level, model_code, difference, distance in zip(levels.LEVELS, predicted, differences, distances):
-        side = "above" if distance > 0 else "below"
-        print(f"level {level:+.6f} V: transistors {codes[level]}, model {model_code}, model minus transistors {difference:+d}, "
-              f"nearest model transition {abs(distance):.2f} LSB {side}")
+        where = f"{abs(distance):.2f} LSB {'above' if distance > 0 else 'below'}"
+        if difference:
+            where = f"model transition toward the transistors' code {where}"
+        else:
+            where = f"nearest model transition {where}"
+        print(f"level {level:+.6f} V: transistors {codes[level]}, model {model_code}, model minus transistors {difference:+d}, {where}")
     print(f"largest difference {max(differences, key=abs):+d} LSB")
     for level, error in zip(levels.LEVELS, result["errors_lsb"]):
         print(f"level {level:+.6f} V: endpoint-corrected error {error:+.2f} LSB")

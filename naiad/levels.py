@@ -51,12 +51,13 @@ def figures(codes):
     }
 
 
-def nearest_transition(inputs, codes, level):
+def nearest_transition(inputs, codes, level, side=0):
     """Signed distance in LSB from `level` to the nearest code transition of a sweep.
 
     `inputs` rise strictly and `codes` holds the code converted at each. A
     transition sits midway between two neighbouring inputs whose codes differ,
-    and the distance is positive where it lies above the level.
+    and the distance is positive where it lies above the level. A `side` of +1
+    or -1 looks only above or only below the level.
     """
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes)
@@ -71,4 +72,8 @@ def nearest_transition(inputs, codes, level):
         raise LevelError(f"no transition in the sweep around {level:+.6f} V")
     edges = (inputs[changes] + inputs[changes + 1]) / 2
     distances = (edges - level) / LSB
+    if side:
+        distances = distances[distances * side > 0]
+        if len(distances) == 0:
+            raise LevelError(f"no transition on that side of {level:+.6f} V in its sweep")
     return float(distances[np.argmin(np.abs(distances))])

@@ -93,3 +93,15 @@ def test_nearest_transition_garbled_sweep_raises():
         levels.nearest_transition(inputs, codes[:-1], 0.0)
     with pytest.raises(levels.LevelError):
         levels.nearest_transition(inputs, codes, 1.0)
+
+
+@pytest.mark.parametrize("side, expected", [(1, 0.4), (-1, -0.6)])
+def test_nearest_transition_on_one_side(side, expected):
+    inputs, codes = staircase([-0.6, 0.4, 1.2], 0.0)
+    assert levels.nearest_transition(inputs, codes, 0.0, side) == pytest.approx(expected, abs=0.03)
+
+
+def test_nearest_transition_none_on_that_side_raises():
+    inputs, codes = staircase([0.5], 0.0)
+    with pytest.raises(levels.LevelError):
+        levels.nearest_transition(inputs, codes, 0.0, -1)
