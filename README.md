@@ -5,20 +5,26 @@ the housekeeping channel of a power-management chip. The input is sampled on
 the top plates of two binary-weighted MIM arrays through a pair of
 constant-VGS bootstrapped switches. A preamplifier and a StrongARM latch
 compare the two top plates, and a synchronous SAR logic steps the bottom
-plates through inverters supplied from vref. Every block runs from vdda, a
-1.6 V core rail (4/3 of vref) that an on-chip LDO makes from vdd, and the
-clock, reset and start pins come in through receivers that keep vdd out of
-the core. The circuit is hand-written SPICE for ngspice, the logic is
+plates through inverters supplied from vref. Two on-chip LDOs make the rails
+from vdd. The analog blocks run from vdda, a 1.6 V core rail (4/3 of vref),
+and every kit cell of the logic from vddl, a 1.35 V logic rail (9/8 of vref),
+so that no switching node sits on the 1.98 V supply and the kit cells'
+floating stack nodes, which are kicked about 0.5 V past their own rail, stay
+under the 2.0 V stress limit. The clock, reset and start pins come in through
+receivers on vddl, and level shifters take the phases and the outputs up to
+vdda. The circuit is hand-written SPICE for ngspice, the logic is
 SystemVerilog mapped to sky130_fd_sc_hd cells, and the bootstrap pair is
 drawn in a Magic Tcl script.
 
 ```
- vdd, vref -> [core_ldo] -> vdda 1.6 V, rail_good      clk, rst_n, start -> [pin_receiver] x3
- vip -1k-+--[bootstrap_pair]--+-- topp --[cdac P]== bottom-plate drivers <- pa, pb, pu9
- vin -1k-+   trk, dbl         +-- topn --[cdac N]== bottom-plate drivers <- na, nb, nu9
-                                   |        |
-                             [preamp]-[strongarm + SR latch]-> cmp_out
- receivers, rst_n AND rail_good -> [sar_logic: Johnson counter, decision register] -> code9..0, eoc
+ vdd, vref -[core_ldo]--> vdda 1.6 V, core_good     bootstrap pair, preamp, bias, latch, shifter outputs
+ vdd, vref -[logic_ldo]-> vddl 1.35 V, logic_good   kit cells, pin receivers, shifter inputs
+ clk, rst_n, start -[pin_receiver] x3 (vddl)
+ vip -1k-+--[bootstrap_pair]--+-- topp --[cdac P]== bottom-plate drivers on vref <- pa, pb, pu9
+ vin -1k-+   trk, dbl         +-- topn --[cdac N]== bottom-plate drivers on vref <- na, nb, nu9
+             ^ [level_up] x3         |        |
+             |                 [preamp]-[strongarm + SR latch]-[level_down]-> cmp (vddl)
+ rst_n AND core_good AND logic_good -> [sar_logic on vddl] -[level_up] x11-> code9..0, eoc (vdda)
  [bias] -> vbn (preamp tail)                  vref 1.2 V, [vref_decap]
 ```
 
@@ -133,8 +139,16 @@ second on `naiad.toml` and `bootstrap.toml`):
 
 ```
 make test
-signoff run -j 6 signoff/naiad.toml
+signoff run -j 4 signoff/naiad.toml
 ```
+
+A command bench (conversion, stress, model) starts several ngspice runs of
+its own, up to `NAIAD_RUNS_AT_ONCE` (four by default). `.ci/run` gives
+`signoff run` half the cores and lists the other half as spare cores in
+`NAIAD_SPARE_CORES`, a folder of lock files. Each command bench runs its
+first ngspice on its own signoff slot and takes a spare core for every
+further one, so no more runs than cores are active, and a conversion that is
+left alone at the end of the run still uses every free core.
 
 `make crossings` runs each block's shortest bench at four crossings of the
 locked corners (`crossings/crossings.toml`) and writes `doc/crossings.md`. It
