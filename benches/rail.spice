@@ -1,10 +1,11 @@
-* rail: core and logic LDO loops at idle and peak load, light load, vdd ripple, logic rail-good trip, and power-up from a one-period vdd ramp
+* rail: core and logic LDO loops at idle and peak load, light load, vdd ripple, logic rail-good trip, and power-up from a one-period vdd ramp with vref before and after vdd
 .include spice/core_ldo.spice
 .include spice/logic_ldo.spice
 
 .param tclk=166.6667n
 .param idle=65u peak=150u
 .param logic_idle=2u logic_peak=20u
+.param tlate={tclk+1u}
 .csparam tclk={tclk}
 .csparam idle={idle}
 .csparam peak={peak}
@@ -12,6 +13,7 @@
 .csparam logic_peak={logic_peak}
 .csparam supply={vdd}
 .csparam reference={vref}
+.csparam tlate={tlate}
 
 * supplies
 * The DC value feeds the operating points and the loops, the ramp the power-up,
@@ -54,6 +56,23 @@ Vforce forced 0 0
 Xtrip vdd_trip vref_trip forced good_trip 0 logic_ldo
 Cgood_trip good_trip 0 5f
 
+* vref after vdd
+* A second pair of LDOs sees the same vdd ramp and a vref that rises in 20 ns,
+* 1 us after the ramp. Both sources are at zero in the operating points, so the
+* loops, the ripple and the trip search see nothing of this pair.
+Vsup_late vdd_late_src 0 DC 0 PWL(0 0 {tclk} {vdd})
+Rsup_late vdd_late_src vdd_late 0.5
+Rsup_late_logic vdd_late_src vdd_late_l 0.5
+Vref_late vref_late_src 0 DC 0 PWL(0 0 {tlate} 0 {tlate+20n} {vref})
+Rref_late vref_late_src vref_late 10
+Rref_late_logic vref_late_src vref_late_l 10
+Xldo_late vdd_late vref_late vdda_late good_late 0 core_ldo
+Xlogic_late vdd_late_l vref_late_l vddl_late good_logic_late 0 logic_ldo
+Rload_late vdda_late 0 1e12
+Rlogic_late vddl_late 0 1e12
+Cgood_late good_late 0 5f
+Cgood_logic_late good_logic_late 0 5f
+
 * starting guess for the operating points
 .nodeset v(vdda)=1.6 v(vddl)=1.35
 
@@ -63,6 +82,7 @@ Cgood_trip good_trip 0 5f
 save v(vdd) v(vdd_l) v(vdda) v(vddl) v(good) v(good_logic) v(good_trip) v(forced)
 save v(xldo.tap) v(xldo.fb) v(xldo.gate) v(xlogic.tap) v(xlogic.fb) v(xlogic.gate) v(xlogic.start)
 save i(vsup) i(vcore) i(vlogic)
+save v(vref_late) v(vdda_late) v(vddl_late) v(good_late) v(good_logic_late)
 
 * loops broken at the divider taps
 * Each Vloop sits between its tap and the OTA gate, which draws no current, so a
@@ -300,14 +320,17 @@ alter vtrip_reference dc = 0
 alter vforce dc = 0
 
 * power-up from the ramp, loaded with the idle currents
-* The run is 4 us long because vddl peaks only 2 to 3 us after the ramp, once
-* its integrator has caught up. The currents are read at 1.8 to 2 us. With
-* steps of up to 0.5 ns the last step failed at ss_cold (timestep too small).
+* vddl peaks only 2 to 3 us after its release, once its integrator has caught
+* up, and the late pair's vref rises 1 us after the ramp, so the run is 5 us
+* long. The currents are read at 1.8 to 2 us. With steps of up to 0.5 ns the
+* last step failed at ss_cold (timestep too small).
 let rl = levels[0]/idle
 alter rload = $&rl
+alter rload_late = $&rl
 let rl = levels[2]/logic_idle
 alter rlogic = $&rl
-tran 0.2n 4u 0 0.4n
+alter rlogic_late = $&rl
+tran 0.2n 5u 0 0.4n
 
 * core rail
 let rail = v(vdda)
@@ -353,5 +376,37 @@ meas tran logic_supply_a avg i(vlogic) from=1.8u to=2u
 meas tran logic_end avg logic from=1.8u to=2u
 let logic_quiescent_ua = 1e6*logic_supply_a - 1e6*logic_end*logic_idle/levels[2]
 print logic_startup_ns logic_peak_v rail_gap_v rail_lead_v logic_good_rise_v logic_quiescent_ua
+
+* vref after vdd
+* The rails float on leakage until vref rises. The reset is released when the
+* later of the two rail-good flags rises through half its rail for the last
+* time, counted from vref at 95 %. The core flag can already read good on the
+* floating rail, so a first rise after vref would be missed.
+let late_core = v(vdda_late)
+let late_logic = v(vddl_late)
+meas tran vref_late_vdda_float_v find late_core at=$&tlate
+meas tran vref_late_vddl_float_v find late_logic at=$&tlate
+meas tran vref_late_vdda_float_peak_v max late_core to=$&tlate
+meas tran vref_late_vddl_float_peak_v max late_logic to=$&tlate
+meas tran vref_late_good_float_v find v(good_late) at=$&tlate
+meas tran vref_late_logic_good_float_v find v(good_logic_late) at=$&tlate
+meas tran vref_late_vdda_peak_v max late_core from=$&tlate
+meas tran vref_late_vddl_peak_v max late_logic from=$&tlate
+let threshold = 0.95*reference
+meas tran vref_late_t95 when v(vref_late)=$&threshold rise=1
+let half = levels[0]/2
+meas tran late_good_at when v(good_late)=$&half rise=last
+let half = levels[2]/2
+meas tran late_logic_good_at when v(good_logic_late)=$&half rise=last
+let vref_late_good_ns = 1e9*(late_good_at - vref_late_t95)
+let vref_late_logic_good_ns = 1e9*(late_logic_good_at - vref_late_t95)
+let vref_late_release_ns = vref_late_good_ns
+if vref_late_logic_good_ns > vref_late_release_ns
+  let vref_late_release_ns = vref_late_logic_good_ns
+end
+print vref_late_vdda_float_v vref_late_vddl_float_v vref_late_vdda_float_peak_v vref_late_vddl_float_peak_v
+print vref_late_good_float_v vref_late_logic_good_float_v
+print vref_late_vdda_peak_v vref_late_vddl_peak_v
+print vref_late_good_ns vref_late_logic_good_ns vref_late_release_ns
 .endc
 .end

@@ -1,4 +1,4 @@
-* startup: boost capacitor charge-up from a one-period vdd ramp
+* startup: boost capacitor charge-up from a one-period vdd ramp, with vref before and after vdd
 
 .include spice/bootstrap_pair.spice
 .include spice/cdac.spice
@@ -7,15 +7,22 @@
 
 .param tclk=166.6667n
 .param tramp={tclk}
-.param treset={tramp+2.25*tclk}
+.param late=0
+.param tlate={tramp+1u}
+.param tsettled={tlate+20n}
+.param treset={late ? tsettled+2*tclk : tramp+2.25*tclk}
 .csparam tclk={tclk}
 .csparam tramp={tramp}
+.csparam tsettled={tsettled}
 .csparam rail={4/3*vref}
+.csparam logic_rail={9/8*vref}
+.csparam vref_level={vref}
 
 * supplies
 Vsupply vdd_src 0 PWL(0 0 {tramp} {vdd})
 Rsupply vdd_src vdd 0.5
-Vref vref_src 0 {vref}
+* With late = 1, vref rises over 20 ns from 1 us after the ramp.
+Vref vref_src 0 PWL(0 {vref*(1-late)} {tlate} {vref*(1-late)} {tsettled} {vref})
 Rref vref_src vref 10
 Xcore_ldo vdd vref vdda core_good 0 core_ldo
 Xlogic_ldo vdd vref vddl logic_good 0 logic_ldo
@@ -27,7 +34,7 @@ Rip vip_src vip 1k
 Rin vin_src vin 1k
 
 * pins from vdd-level sources through 50 ohm, clock running from t = 0
-* and reset released two cycles after the ramp
+* and reset released two cycles after the ramp, or two after vref has settled
 Vclk clk_src 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 Vrst rst_src 0 PWL(0 0 {treset} 0 {treset+1n} {vdd})
 Vstart start_src 0 {vdd}
@@ -61,6 +68,7 @@ Xbias vbn vdda 0 bias
 .options method=gear
 .control
 save v(xpair.xp.top) v(xpair.xp.bot) v(xpair.xn.top) v(xpair.xn.bot) v(xpair.xp.gate) v(xpair.xn.gate) v(vip) v(vin) v(trk_buf) v(vdda)
+save v(vddl) v(core_good) v(logic_good) v(rst_int)
 tran 0.5n 5.2u 0 2n
 
 let half = rail/2
@@ -110,5 +118,63 @@ if errn > errp
   let first_vgs_error_pct = errn
 end
 print first_vgs_error_pct
+
+* vref after vdd
+* The deck is reloaded with late = 1, and the count starts at the end of
+* vref's ramp. The run stops just after the track phase of the second frame,
+* which gives the settled values. That phase ends at 3.92 us at tt and ff_hot
+* but a cycle later at ss_cold, where the first track phase after the reset
+* lasts three cycles (failure note "Long first track phase after a vref-late
+* power-up").
+alterparam late=1
+reset
+tran 0.5n 4.2u 0 2n
+
+let half = rail/2
+let vc3p = v(xpair.xp.top) - v(xpair.xp.bot)
+let vc3n = v(xpair.xn.top) - v(xpair.xn.bot)
+let vgsp = v(xpair.xp.gate) - v(vip)
+let vgsn = v(xpair.xn.gate) - v(vin)
+meas tran trk_last when v(trk_buf)=$&half rise=last
+meas tran trk_last_end when v(trk_buf)=$&half fall=last
+let tset = trk_last - 2e-9
+meas tran vc3p_late_set find vc3p at=$&tset
+meas tran vc3n_late_set find vc3n at=$&tset
+let thrp = 0.95*vc3p_late_set
+let thrn = 0.95*vc3n_late_set
+meas tran t95p when vc3p=$&thrp rise=1
+meas tran t95n when vc3n=$&thrn rise=1
+let t95 = t95p
+if t95n > t95p
+  let t95 = t95n
+end
+let vref_late_boost_cycles = (t95 - tsettled)/tclk
+if vref_late_boost_cycles < 0
+  let vref_late_boost_cycles = 0
+end
+print vref_late_boost_cycles
+
+* internal reset, from vref at 95 %
+let threshold = 0.95*vref_level
+meas tran vref_t95 when v(vref)=$&threshold rise=1
+let half_logic = logic_rail/2
+meas tran reset_release when v(rst_int)=$&half_logic rise=last
+let vref_late_reset_release_ns = 1e9*(reset_release - vref_t95)
+print vref_late_reset_release_ns
+
+meas tran trk_first_end when v(trk_buf)=$&half fall=1 from=$&t95
+let tfirst = trk_first_end - 5e-9
+let tsettled_vgs = trk_last_end - 5e-9
+meas tran vgsp_first find vgsp at=$&tfirst
+meas tran vgsn_first find vgsn at=$&tfirst
+meas tran vgsp_settled find vgsp at=$&tsettled_vgs
+meas tran vgsn_settled find vgsn at=$&tsettled_vgs
+let errp = 100*abs(vgsp_first - vgsp_settled)/vgsp_settled
+let errn = 100*abs(vgsn_first - vgsn_settled)/vgsn_settled
+let vref_late_first_vgs_error_pct = errp
+if errn > errp
+  let vref_late_first_vgs_error_pct = errn
+end
+print vref_late_first_vgs_error_pct
 .endc
 .end
