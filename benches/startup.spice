@@ -68,7 +68,6 @@ Xbias vbn vdda 0 bias
 .options method=gear
 .control
 save v(xpair.xp.top) v(xpair.xp.bot) v(xpair.xn.top) v(xpair.xn.bot) v(xpair.xp.gate) v(xpair.xn.gate) v(vip) v(vin) v(trk_buf) v(vdda)
-save v(vddl) v(core_good) v(logic_good) v(rst_int)
 tran 0.5n 5.2u 0 2n
 
 let half = rail/2
@@ -121,14 +120,18 @@ print first_vgs_error_pct
 
 * vref after vdd
 * The deck is reloaded with late = 1, and the count starts at the end of
-* vref's ramp. The run stops just after the track phase of the second frame,
-* which gives the settled values. That phase ends at 3.92 us at tt and ff_hot
-* but a cycle later at ss_cold, where the first track phase after the reset
-* lasts three cycles (failure note "Long first track phase after a vref-late
-* power-up").
+* vref's ramp. The run stops at 4.2 us, after the track phase of the second
+* frame (3.75 to 3.92 us), which gives the settled values.
+* The step ceiling is 1 ns. At tt C3 sits on a plateau right at 95 %, and at
+* 2 ns it sat 3 mV lower than at 1 ns, just under the threshold, so the count
+* read 1.89 cycles instead of 1.36 (failure note "Vref-late start-up run needs
+* a 1 ns step ceiling").
 alterparam late=1
 reset
-tran 0.5n 4.2u 0 2n
+* reset drops the save list, and without it the run keeps every node
+save v(xpair.xp.top) v(xpair.xp.bot) v(xpair.xn.top) v(xpair.xn.bot) v(xpair.xp.gate) v(xpair.xn.gate) v(vip) v(vin) v(trk_buf) v(vdda)
+save v(vref) v(rst_int)
+tran 0.25n 4.2u 0 1n
 
 let half = rail/2
 let vc3p = v(xpair.xp.top) - v(xpair.xp.bot)
