@@ -10,9 +10,11 @@ rail, the drawn CDAC array and the offset calibration. The rows of that
 review that belong to the logic rail (R22, R23, R25 and R30 to R33) are
 fixed in the circuit. R24, R26 to R29, R34 and R35 belong to the array and
 the calibration, which are not built yet, and are left out of the table
-until they are. The last column names the test or run of this project that
-covers each finding, and the README and the datasheet give the figures of
-the last clean-clone run of ``.ci/run``.
+until they are. R36 to R41 came from a fourth review, of the landed logic
+rail, its netlists and its bench logs, with the stress and rail decks rerun
+at a finer step and with vref after vdd. The last column names the test or
+run of this project that covers each finding, and the README and the
+datasheet give the figures of the last clean-clone run of ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +309,70 @@ the last clean-clone run of ``.ci/run``.
      - ``logic_rail_level`` and ``logic_rail_good_trip`` (rail bench) at
        every corner, and the flow, timed at ``ss_n40C_1v28`` and
        ``ff_n40C_1v56``.
+   * - R37
+     - With vdd up and vref still at zero, neither LDO's hold path can act
+       and both rails float on leakage, to 0.74 V and 0.33 V at tt. The
+       benches only ever brought vref up first, so what the shifters, the
+       pump and the logic do in that state was not simulated. Both rail-good
+       flags compare their taps with vref itself, so they check the loop's
+       error and not the rail, and a low vref would let the logic leave
+       reset on a low vddl.
+     - medium
+     - The floating state is kept and shown harmless. The rail bench also
+       powers both LDOs up with vref 1 µs after the vdd ramp, and the
+       stress run adds a second power-up in that order, with rst_n released
+       once vref has settled, through the first conversion. The datasheet
+       gives the allowed power sequences, among them that rst_n rises only
+       once vref has settled.
+     - ``vref_late_rail_overshoot`` and ``vref_late_logic_rail_peak`` (rail
+       bench), ``vref_late_boost_startup`` (startup bench) and
+       ``vref_late_code`` with ``device_stress`` (stress bench) at every
+       corner.
+   * - R38
+     - The core rail rejects 1 MHz ripple on vdd by only 1.1 dB at ss_cold,
+       where it is in dropout (34 mV of headroom at peak load), 15 dB at tt
+       and 20 dB at ff_hot. The logic rail rejects it by 27 to 31 dB.
+     - low
+     - No change to the circuit. The datasheet gives each rail's rejection
+       and headroom per corner. The effect of ripple on a conversion is
+       not a row.
+     - The rail bench prints ``vdda_psrr_db`` and ``vddl_psrr_db`` at every
+       corner.
+   * - R39
+     - ``model_agreement`` reads exactly its 1 LSB limit. With a gain error
+       of 2 % the eight levels no longer sit at code centres, so a level a
+       few tenths of an LSB from a transition can convert a code apart on
+       the model and on transistors while both are right to a fraction of
+       an LSB.
+     - low
+     - The conversion bench sweeps the noiseless model over ±3 LSB around
+       each level and prints, for each level that differs, how far the
+       model's transition toward the transistors' code lies. The failure
+       note "Model and transistors a code apart near a transition" explains
+       each difference.
+     - ``model_agreement`` with the per-level table of the conversion bench
+       at every corner.
+   * - R40
+     - The clean-clone CI took 34.4 minutes on 8 cores with 137
+       CPU-minutes, because ``signoff run -j 4`` with two runs a command
+       bench kept only about 4.6 cores busy.
+     - medium
+     - ``.ci/run`` gives ``signoff run`` half the cores and keeps the other
+       half as spare cores that the command benches take, one for each
+       ngspice run beyond their first, so no more runs than cores are
+       active and a bench left alone at the end takes every free core.
+     - The README's CPU table, with the wall and CPU time of the last
+       clean-clone run and the time projected for 2 cores.
+   * - R41
+     - ``sar_logic`` loaded the code and raised eoc on the same clock edge,
+       so a host that captures the code on eoc rising had no setup time,
+       and a heavier load on one code pin delayed that bit past eoc.
+     - medium
+     - A falling-edge flip-flop raises eoc half a cycle after the code
+       loads, still for one cycle, so the code is stable about 83 ns before
+       eoc rises. The model's testbench takes the code at eoc rising, the
+       flow times eoc from the falling edge, and the transistor benches
+       read the code at eoc's rising edge.
+     - ``logic_bench`` (the code is stable from at least half a cycle
+       before eoc rises until eoc has fallen, and eoc is high for one
+       cycle), the flow rows, and ``levels`` at every corner.
