@@ -2,7 +2,7 @@
 
 # sizes of spice/bootstrap_switch.spice, in um
 array set width {
-    main 10  dummy 5  in 2  top 2  pre 1  bot 8  shield 8  dis 4
+    main 10  dummy 5  in 2  top 4  pre 1  bot 8  shield 24  dis 4
     start 0.42  keep 0.42  off 1  x1 0.42  x2 0.42
     trkn 2  trkp 4  d1n 0.42  d1p 0.84  d2n 1  d2p 2
     g1n 0.84  g2n 0.84  g1p 4  g2p 0.84  dbn 1  dbp 2  dan 1  dap 2

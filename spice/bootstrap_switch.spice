@@ -66,7 +66,9 @@ XC3 top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 2 um lifts the bottom plate to vin within a few ns
 XMin vin gate bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * n-well on the boosted top plate
-XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um keeps the gate close to the top plate while the bottom plate is
+* grounded at hold, which takes some of the discharge off the shield
+XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * start and keep the top switch on
 * minimum, ctl is a small node
 XMstart ctl trk bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -77,10 +79,15 @@ XMoff ctl trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * gate discharge
 * lvt shield keeps the discharge device under vdd while the gate is boosted.
-* It is twice the discharge device, so dis is not pulled far below the gate
-* during the discharge edge (2.1 V across it at ss_cold with equal widths).
-XMshield gate vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 4 um pulls the main gate through threshold in well under 1 ns
+* At hold the discharge device pulls dis down within about 20 ps, while the
+* gate, still joined to the top plate, falls only as fast as the shield can
+* carry its charge. At six times the discharge device the shield holds dis
+* high enough to stay under 1.9 V at ss_cold, where twice read 2.11 V. Its
+* source is charged from C3 at every track edge, which costs about 0.15 V of
+* boost.
+XMshield gate vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 4 um on trk_b's fast edge pulls the main gate through threshold in well
+* under 1 ns. A slower edge here lets the bottom plate win and costs SFDR.
 XMdis dis trk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * main switch

@@ -76,6 +76,12 @@ Rows of the project's own configuration:
 | `rail_overshoot` | at most 1.73 V | 1.624 V | 1.578 V | 1.639 V | `rail` | schematic |
 | `overrange_code`, -1.32 V | at most 0 | 0 | 0 | 0 | `stress` | mixed |
 
+The row `pair_stress` (at most 1.95 V, bench `pair_stress`, the drawn pair
+with its phase buffers and loads) came after that run, together with a wider
+shield in the pair. Its figures and those of the benches it bears on are in
+the failure note "Shield overstressed by the fast discharge at the hold
+edge".
+
 The two stress rows are missed because floating stack nodes inside the
 kit's flip-flops and NAND gates are kicked about 0.5 V beyond the 1.6 V core
 rail (failure note "Kit cells on the core rail still overshoot at their
@@ -148,7 +154,7 @@ run folders of a `signoff run`.
 `layout/bootstrap_pair.tcl` places the kit's device generators and wires
 them by hand, with the P side mirrored onto the N side, the main switches and
 dummies in common centroid over two rows and the two boost capacitors side
-by side at the centre. The pair measures 81.72 µm × 56.20 µm (4592.7 µm²).
+by side at the centre. The pair measures 81.72 µm × 63.20 µm (5164.7 µm²).
 `signoff/bootstrap.toml` checks it with DRC, LVS and Magic's extraction, and
 holds the pair's SFDR into one array's MIM load a side to the 70 dB of
 `sampler_sfdr` at three corners. In `signoff/naiad.toml` the pair is
@@ -181,7 +187,7 @@ then `signoff run` on every configuration in `signoff/`.
 | `model/` | the real-number model `naiad_model.sv` and its testbench |
 | `flow/` | the Yosys script that maps the logic for transistor runs, and the stock OpenROAD flow of the logic (`config.mk`, `constraint.sdc`, `run_flow.py`) |
 | `layout/` | the Magic Tcl script of the bootstrap pair and its make rules |
-| `benches/` | ngspice decks of the rail, startup, sampler, comparator, CDAC and pair benches, and the logic testbench and reset test |
+| `benches/` | ngspice decks of the rail, startup, sampler, comparator, CDAC, pair and pair stress benches, and the logic testbench and reset test |
 | `naiad/` | budget, spectrum, linearity, levels and stress measurements, netlist writers, the command benches (conversion, stress, model, logic), the crossings runner |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `signoff/` | the two configurations, the copy of the locked limits, and `pending` |

@@ -142,7 +142,7 @@ A −1 dBFS tone (±1.07 V) never clips. An input beyond the range gives the end
 
 ## Layout
 
-The drawn core is the bootstrap pair, with the P side mirrored onto the N side, the main switches and their dummies in common centroid over two rows and the two boost capacitors side by side at the centre. It measures 81.72 µm × 56.20 µm (4592.7 µm²), passes DRC and LVS in `signoff/bootstrap.toml`, and its capacitance-only extraction replaces the schematic in every bench that holds it. The CDAC arrays, comparator and LDO are not drawn yet.
+The drawn core is the bootstrap pair, with the P side mirrored onto the N side, the main switches and their dummies in common centroid over two rows and the two boost capacitors side by side at the centre. It measures 81.72 µm × 63.20 µm (5164.7 µm²), passes DRC and LVS in `signoff/bootstrap.toml`, and its capacitance-only extraction replaces the schematic in every bench that holds it. The CDAC arrays, comparator and LDO are not drawn yet.
 
 The SAR logic goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.py`) with the 6 MHz clock and the slow (ss, −40 °C, 1.44 V) and fast (ff, 100 °C, 1.65 V) Liberty views. It places 271 cells with 2465 µm² of cell area on a 4690 µm² die, routes with no violation, and meets setup and hold at both corners with a 5 % derate. That layout is not yet part of the ADC's drawn core.
 

@@ -1,0 +1,41 @@
+# Shield overstressed by the fast discharge at the hold edge
+
+When hold begins, trk_b turns the discharge device on within about 50 ps. The main gate is still joined to the top plate of C3 through the top switch at that moment, so it can fall only as fast as the shield carries the charge of both, while dis is a small node that the discharge device pulls down almost at once. With the shield at 8 µm, twice the discharge device, dis fell from 1.24 V to 0.72 V while the gate was still near 2.8 V, and the shield saw more than 2.0 V between drain and source for about 15 ps. The design review found this in a rerun of the whole-ADC stress deck at a truncation tolerance of 1 with a 0.2 ns step ceiling, which read 2.052 V at ss_cold. CI's setting, the default tolerance with a 1 ns ceiling, stepped over the peak and read 1.969 V.
+
+## Pair stress bench
+
+The `pair_stress` bench simulates the drawn pair from its extraction, driven through the level shifters and buf_4 phase buffers of the top level and loaded by both arrays in their reset pattern and the preamp. Both rails come from their LDOs on a steady vdd, so the core rail's own kick at the hold edge and its dropout level at ss_cold reach the pair. After four pump cycles it runs four 1 µs frames, one each at +FS, −FS and 10 % beyond both (±1.32 V differential around 0.9 V, 1 kΩ a side). A PULSE source with a limited number of pulses puts a breakpoint every 5 ps over a 4 ns window at each hold edge, and the rest of the run takes Gear steps under a 1 ns ceiling at a truncation tolerance of 1. The post script scans every device of the pair from the first track phase on, and names the extracted devices by their schematic paths. One corner takes about 43 CPU-seconds.
+
+The tolerance matters even though the peak lies inside the fine window. At the default tolerance the track phase and the pump were integrated loosely enough to leave the peak 11 mV low (1.8531 V against 1.8629 V with a 0.1 ns ceiling throughout), and at a tolerance of 1 every halving moves the figure by about 1 mV:
+
+| Setting at ss_cold, pair as now drawn | `max_stress_v` |
+|---|---|
+| as committed: 5 ps window step, 1 ns ceiling, trtol 1 | 1.8641 V |
+| window step halved to 2.5 ps | 1.8652 V |
+| ceiling halved to 0.5 ns | 1.8641 V |
+| trtol halved to 0.5 | 1.8649 V |
+| 5 ps window step, 0.1 ns ceiling, default trtol | 1.8629 V |
+| 5 ps window step, 1 ns ceiling, default trtol | 1.8531 V |
+
+The first row is `signoff sim signoff/naiad.toml pair_stress --corner ss_cold`, the second the same with `--at fine=2.5p`, and the others are scratch copies of the deck with only the `tran` line or the options changed. On the old sizes the bench read 2.0974 V at the default tolerance and 2.0992 V with `--at fine=2.5p`.
+
+## Fix
+
+A slower edge of its own for the discharge device was tried first. A minimum inverter from trk, with the discharge device at 2 µm and the top switch at 4 µm, brought the stress down to 1.87 V at ss_cold on the schematic, but `sampler_sfdr` fell to 64.4 dB at tt and 62.6 dB at ss_cold on the drawn pair. The bottom plate then wins the race that the failure note "First floor plan of the bootstrap pair lost SFDR to trk_b wiring" describes, and the instant at which the switch opens follows the input. On the schematic, the discharge device at 4 µm on the same slow edge kept 73.8 dB at tt but left the input device at 2.06 V between gate and source, and a weaker discharge device (2 µm) on trk_b with the 4 µm top switch read 2.12 V.
+
+The discharge device therefore stays at 4 µm on trk_b, and the shield grows to 24 µm. It now carries the gate's charge with a smaller gate-source voltage, so dis stays higher while the gate is still boosted. The top switch grows from 2 µm to 4 µm, which keeps the gate closer to the top plate while the bottom plate is grounded and took 40 mV off the stress with a 16 µm shield. The wider shield costs boost: dis is charged from the gate at every track edge, and the gate-source voltage in track at ss_cold falls from about 1.45 V to 1.30 V in the pair stress bench on the schematic. In the startup bench at tt, with +1.07 V at the input, the P side's settled value falls from 1.33 V to 1.17 V. The sampler's SFDR is unchanged within 1 dB. In the layout the two shield halves are 12 µm tall, so row 1 and the pair grow by 7 µm in height.
+
+| Figure (extracted pair) | Corner | Before | After |
+|---|---|---|---|
+| `pair_stress.max_stress_v` | tt | 1.9822 V | 1.7037 V |
+| | ss_cold | 2.1058 V | 1.8641 V |
+| | ff_hot | 1.8074 V | 1.6694 V |
+| `sampler.sfdr_db` | tt | 80.28 dB | 79.60 dB |
+| | ss_cold | 80.54 dB | 80.29 dB |
+| `pair.sfdr_db` | tt | 79.84 dB | 80.09 dB |
+| | ss_cold | 79.19 dB | 79.83 dB |
+| | ff_hot | 75.75 dB | 78.40 dB |
+| `startup.boost_cycles` | tt | 1.04 | 1.06 |
+| | ss_cold | 2.04 | 2.09 |
+
+After the fix the worst device at tt and ss_cold is still the P side's shield (drain-source), and at ff_hot the doubler's buffer (1.67 V). The "before" stress figures are the committed bench run on a scratch copy with the old sizes and drawing, and the other "before" figures are from the CI run of commit 4e3cd6a. The "after" figures are from `signoff sim` of the `pair_stress`, `sampler` and `startup` benches and from `signoff run signoff/bootstrap.toml`.
