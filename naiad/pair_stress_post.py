@@ -16,9 +16,12 @@ WORST_LISTED = 6
 INSTANCE = "Xpair vip vin topp topn trk_buf dbl_buf vdda 0 bootstrap_pair"
 
 
-def schematic_names(root="."):
-    """Schematic device paths by (gate, {drain, source}), in the extraction's node names."""
-    lines = stress.read_lines(str(Path(root, "spice/bootstrap_pair.spice"))) + [INSTANCE]
+def schematic_names():
+    """Schematic device paths by (gate, {drain, source}), in the extraction's node names.
+
+    Run from the project's root, where the schematic's includes resolve.
+    """
+    lines = stress.read_lines("spice/bootstrap_pair.spice") + [INSTANCE]
     names = {}
 
     def flat(node):

@@ -32,10 +32,21 @@ The discharge device therefore stays at 4 µm on trk_b, and the shield grows to 
 | | ff_hot | 1.8074 V | 1.6694 V |
 | `sampler.sfdr_db` | tt | 80.28 dB | 79.60 dB |
 | | ss_cold | 80.54 dB | 80.29 dB |
+| | ff_hot | 82.99 dB | 82.09 dB |
 | `pair.sfdr_db` | tt | 79.84 dB | 80.09 dB |
 | | ss_cold | 79.19 dB | 79.83 dB |
 | | ff_hot | 75.75 dB | 78.40 dB |
 | `startup.boost_cycles` | tt | 1.04 | 1.06 |
 | | ss_cold | 2.04 | 2.09 |
+| | ff_hot | 1.01 | 1.02 |
 
-After the fix the worst device at tt and ss_cold is still the P side's shield (drain-source), and at ff_hot the doubler's buffer (1.67 V). The "before" stress figures are the committed bench run on a scratch copy with the old sizes and drawing, and the other "before" figures are from the CI run of commit 4e3cd6a. The "after" figures are from `signoff sim` of the `pair_stress`, `sampler` and `startup` benches and from `signoff run signoff/bootstrap.toml`.
+After the fix the worst device at tt and ss_cold is still the P side's shield (drain-source), and at ff_hot the doubler's buffer (1.67 V). The "before" stress figures are the committed bench run on a scratch copy with the old sizes and drawing, and the other "before" figures are from the CI run of commit 4e3cd6a. The "after" figures are from `signoff sim` of the `pair_stress`, `sampler` and `startup` benches and from `signoff run signoff/bootstrap.toml`, which ends SIGNOFF PASS.
+
+The runs of the fixed pair took these CPU times, in seconds, each one ngspice process with `signoff sim -j 1` (user time of the whole command, extraction included):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `pair_stress` | 43 | 43 | 42 |
+| `sampler` | 229 | 245 | 223 |
+| `startup` | 160 | 208 | 146 |
+| `pair` (`bootstrap.toml`) | | | 27 |
