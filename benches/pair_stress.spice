@@ -79,9 +79,9 @@ Vfine3 fine3 0 pulse(0 1 2833.133n {fine} {fine} {fine} {4*fine} {window/(4*fine
 Vfine4 fine4 0 pulse(0 1 3833.133n {fine} {fine} {fine} {4*fine} {window/(4*fine)})
 
 * Gear, because trapezoidal ringing on the small internal nodes reads as
-* false overshoot. Truncation tolerance 1, because at the default the track
-* phase and the pump, taken at the 1 ns ceiling, left the hold edge's peak
-* 11 mV under a run with a 0.1 ns ceiling throughout.
+* false overshoot. Truncation tolerance 1, because at the default the steps
+* outside the windows, through the track phase and the pump, left the hold
+* edge's peak 11 mV under a run with a 0.1 ns ceiling throughout.
 .options method=gear trtol=1
 
 .control

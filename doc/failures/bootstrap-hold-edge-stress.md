@@ -6,7 +6,7 @@ When hold begins, trk_b turns the discharge device on within about 50 ps. The ma
 
 The `pair_stress` bench simulates the drawn pair from its extraction, driven through the level shifters and buf_4 phase buffers of the top level and loaded by both arrays in their reset pattern and the preamp. Both rails come from their LDOs on a steady vdd, so the core rail's own kick at the hold edge and its dropout level at ss_cold reach the pair. After four pump cycles it runs four 1 µs frames, one each at +FS, −FS and 10 % beyond both (±1.32 V differential around 0.9 V, 1 kΩ a side). A PULSE source with a limited number of pulses puts a breakpoint every 5 ps over a 4 ns window at each hold edge, and the rest of the run takes Gear steps under a 1 ns ceiling at a truncation tolerance of 1. The post script scans every device of the pair from the first track phase on, and names the extracted devices by their schematic paths. One corner takes about 43 CPU-seconds.
 
-The tolerance matters even though the peak lies inside the fine window. At the default tolerance the track phase and the pump were integrated loosely enough to leave the peak 11 mV low (1.8531 V against 1.8629 V with a 0.1 ns ceiling throughout), and at a tolerance of 1 every halving moves the figure by about 1 mV:
+The tolerance matters even though the peak lies inside the fine window. At the default tolerance the steps outside the window, through the track phase and the pump, left the peak 11 mV low (1.8531 V against 1.8629 V with a 0.1 ns ceiling throughout), and at a tolerance of 1 every halving moves the figure by about 1 mV:
 
 | Setting at ss_cold, pair as now drawn | `max_stress_v` |
 |---|---|
@@ -50,3 +50,39 @@ The runs of the fixed pair took these CPU times, in seconds, each one ngspice pr
 | `sampler` | 229 | 245 | 223 |
 | `startup` | 160 | 208 | 146 |
 | `pair` (`bootstrap.toml`) | | | 27 |
+
+## Whole-ADC stress run
+
+The stress bench of the whole ADC was run on a scratch copy of the fixed design twice at each of ss_cold and tt: once as committed (Gear, default trtol, 1 ns ceiling) and once at a truncation tolerance of 1 with a 0.2 ns ceiling, each with `NAIAD_RUNS_AT_ONCE=1 signoff sim signoff/naiad.toml stress --corner ss_cold` (or `tt`). The two settings now agree on `device_stress` within 12 mV: 1.8198 V against 1.8319 V at ss_cold and 1.8653 V against 1.8688 V at tt. The committed setting still misses the short peak on the shield, which the reference puts first at ss_cold (1.832 V on the N side, whose input is high only in the overrange frame) and the committed run leaves out of its worst ten. At tt the shield is not among the worst 24 of either run. The runs took 5.05 and 3.89 CPU-minutes as committed, and 12.20 and 12.24 at the reference setting. Sampler devices are named by their schematic path with the extracted instance in parentheses.
+
+At ss_cold:
+
+| | default trtol, 1 ns ceiling | trtol 1, 0.2 ns ceiling |
+|---|---|---|
+| 1 | 1.820 V vds `xadc.xlogic.x46.x3` | 1.832 V vds `xadc.xsampler.xn.xmshield` (x24) |
+| 2 | 1.801 V vds `xadc.xcomparator.xlatch.xm20` | 1.832 V vds `xadc.xsampler.xn.xmshield` (x37) |
+| 3 | 1.801 V vds `xadc.xcomparator.xlatch.xm22` | 1.816 V vds `xadc.xlogic.x46.x3` |
+| 4 | 1.792 V vds `xadc.xcomparator.xlatch.xm25` | 1.782 V vds `xadc.xsampler.xp.xmshield` (x21) |
+| 5 | 1.792 V vds `xadc.xcomparator.xlatch.xm27` | 1.782 V vds `xadc.xsampler.xp.xmshield` (x31) |
+| 6 | 1.769 V vds `xadc.xlogic.x83.x1` | 1.747 V vds `xadc.xcomparator.xlatch.xm26` |
+| 7 | 1.750 V vds `xadc.xlogic.x111.x4` | 1.742 V vgs `xadc.xcomparator.xlatch.xm25` |
+| 8 | 1.748 V vds `xadc.xlogic.x149.x4` | 1.739 V vds `xadc.xcomparator.xlatch.xm21` |
+| 9 | 1.744 V vds `xadc.xlogic.x133.x12` | 1.735 V vgs `xadc.xcomparator.xlatch.xm20` |
+| 10 | 1.740 V vds `xadc.xcomparator.xlatch.xm21` | 1.716 V vds `xadc.xlogic.x78.x4` |
+
+At tt:
+
+| | default trtol, 1 ns ceiling | trtol 1, 0.2 ns ceiling |
+|---|---|---|
+| 1 | 1.865 V vds `xadc.xlogic.x46.x3` | 1.869 V vds `xadc.xlogic.x46.x3` |
+| 2 | 1.836 V vds `xadc.xlogic.x117.x12` | 1.817 V vgs `xadc.xlogic_ldo.xcr` |
+| 3 | 1.836 V vds `xadc.xlogic.x127.x12` | 1.817 V vgs `xadc.xlogic_ldo.xi6` |
+| 4 | 1.836 V vds `xadc.xlogic.x116.x12` | 1.817 V vgd `xadc.xlogic_ldo.xi5` |
+| 5 | 1.836 V vds `xadc.xlogic.x126.x12` | 1.809 V vgs `xadc.xcore_ldo.xcr` |
+| 6 | 1.836 V vds `xadc.xlogic.x115.x12` | 1.809 V vgs `xadc.xcore_ldo.xi6` |
+| 7 | 1.836 V vds `xadc.xlogic.x125.x12` | 1.809 V vgd `xadc.xcore_ldo.xi5` |
+| 8 | 1.836 V vds `xadc.xlogic.x149.x12` | 1.808 V vds `xadc.xlogic_ldo.xg8` |
+| 9 | 1.836 V vds `xadc.xlogic.x119.x12` | 1.803 V vds `xadc.xlogic_ldo.xi4` |
+| 10 | 1.836 V vds `xadc.xlogic.x129.x12` | 1.803 V vds `xadc.xlogic_ldo.xi2` |
+
+The committed setting is thus within 12 mV of the reference for the whole ADC, but it cannot stand in for the pair bench on the hold edge, so `pair_stress` holds the pair to 1.95 V with its own converged step.
