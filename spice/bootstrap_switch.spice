@@ -59,7 +59,9 @@ XMpre vdd pump top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XMbot bot grd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * boost capacitor
-* 14 x 14 um gives k near 0.88 against about 55 fF of gate and junction
+* 14 x 14 um gives k near 0.88 against about 55 fF of gate and junction.
+* The shield's source, charged from C3 at each track edge, takes about 0.08
+* off that.
 XC3 top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * C3 across gate and source while tracking

@@ -33,6 +33,7 @@ The discharge device therefore stays at 4 µm on trk_b, and the shield grows to 
 | `sampler.sfdr_db` | tt | 80.28 dB | 79.60 dB |
 | | ss_cold | 80.54 dB | 80.29 dB |
 | | ff_hot | 82.99 dB | 82.09 dB |
+| `sampler.sfdr_db`, worst of 5 mismatch samples | tt | 79.95 dB | 79.53 dB |
 | `pair.sfdr_db` | tt | 79.84 dB | 80.09 dB |
 | | ss_cold | 79.19 dB | 79.83 dB |
 | | ff_hot | 75.75 dB | 78.40 dB |
@@ -50,6 +51,8 @@ The runs of the fixed pair took these CPU times, in seconds, each one ngspice pr
 | `sampler` | 229 | 245 | 223 |
 | `startup` | 160 | 208 | 146 |
 | `pair` (`bootstrap.toml`) | | | 27 |
+
+The mismatch run of the sampler at tt (`--samples 5`, the nominal run and five samples one after another) took 1442 CPU-seconds.
 
 ## Whole-ADC stress run
 
