@@ -30,98 +30,78 @@ drawn in a Magic Tcl script.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the pins, timing, budgets, power by
-block, input range and curves. Every figure below comes from one run,
-`.ci/run` on a clean clone of commit 4e3cd6a on 2026-12-25 (`signoff run
-signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their
-`spec/values.csv`). The verdicts were SIGNOFF OPEN for `naiad` and SIGNOFF
-PASS for `bootstrap`. Corners: tt is 1.8 V and 27 °C, ss_cold 1.62 V and
--40 °C with high R and C, ff_hot 1.98 V and 125 °C with low R and C; vref is
-1.2 V throughout.
+The datasheet (`doc/datasheet.md`) gives the pins, timing, supplies and power
+sequences, budgets, power by block, input range and curves. Every figure
+below comes from one run, `.ci/run` on a clean clone of commit @commit@ on
+2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run
+signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The
+verdicts were @verdict_naiad@ for `naiad` and @verdict_bootstrap@ for
+`bootstrap`. Corners: tt is 1.8 V and 27 °C, ss_cold 1.62 V and -40 °C with
+high R and C, ff_hot 1.98 V and 125 °C with low R and C, and vref is 1.2 V
+throughout.
 
 The netlist column says what was simulated. "Mixed" means the project's
 own blocks from their schematics, with the bootstrap pair extracted from
-its layout and the kit's standard cells extracted from theirs by Magic.
-"Schematic" means no drawn block takes part, though the kit cells are still
-extracted. "Model" is the real-number model in Icarus with its parameters
-from mixed block runs at the same corner, "RTL" the logic in Icarus, and
-"flow" its OpenROAD layout.
+its layout and the kit's standard cells, those of the logic among them,
+extracted from theirs by Magic. "Schematic" means no drawn block takes part,
+though any kit cells are still extracted. "Model" is the real-number model
+in Icarus with its parameters from mixed block runs at the same corner,
+"RTL" the logic in Icarus, and "flow" its OpenROAD layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | 80.28 dB | 80.54 dB | 82.99 dB | `sampler` | mixed |
-| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | 79.95 dB | | | `sampler` | mixed |
-| `sampler_sfdr_stretch` (stretch) | at least 76 dB | 80.28 dB | 80.54 dB | 82.99 dB | `sampler` | mixed |
-| `pair_sfdr`, the pair alone into MIM loads | at least 70 dB | 79.84 dB | 79.19 dB | 75.75 dB | `pair` (`bootstrap.toml`) | extracted |
-| `boost_startup` | at most 3 cycles | 1.04 | 2.04 | 1.01 | `startup` | mixed |
-| `device_stress` | at most 2.0 V | **2.1395 V, missed** | **2.0686 V, missed** | **2.0811 V, missed** | `stress` | mixed |
-| `rail_phase_margin` | at least 45° | 76.9° | 115.3° | 71.5° | `rail` | schematic |
-| `comparator_resolve`, ±1.17 mV | at most 30 ns | 0.466 ns | 0.806 ns | 0.365 ns | `comparator` | schematic |
-| `levels_typical` | at most 2 LSB | 0.706 LSB | | | `conversion` | mixed |
-| `levels` | at most 2 LSB | 0.706 LSB | 0.566 LSB | 1.567 LSB | `conversion` | mixed |
-| `power` | at most 400 µW | 142.8 µW | | | `conversion` | mixed |
-| `offset` (stretch, no limit) | | 0 LSB | 0 LSB | 0.5 LSB | `conversion` | mixed |
-| `gain_error` (stretch, no limit) | | 2.01 % | 1.78 % | 2.79 % | `conversion` | mixed |
-| `model_agreement`, eight levels | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | `conversion` | model and mixed |
-| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.276 LSB | | | `model` | model |
-| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.288 LSB | | | `model` | model |
-| `model_sndr`, noise estimated from `.noise` | at least 58 dB | 60.30 dB | 59.98 dB | 59.61 dB | `model` | model |
-| `model_sndr_stretch` (stretch) | at least 60 dB | 60.30 dB | **59.98 dB, missed** | **59.61 dB, missed** | `model` | model |
-| `logic_bench`, failures | 0 | 0 | | | `logic` | RTL |
-| `logic_reset`, unknown outputs | 0 | 0 | | | `logic` | RTL |
-| `flow_violations` | 0 | 0 | | | `flow` | flow |
-| `flow_setup_slow`, `flow_hold_slow` | at least 0 | 4.362 ns, 0.978 ns | | | `flow` | flow |
-| `flow_setup_fast`, `flow_hold_fast` | at least 0 | 8.296 ns, 0.350 ns | | | `flow` | flow |
+| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | @sampler_sfdr:tt@ dB | @sampler_sfdr:ss_cold@ dB | @sampler_sfdr:ff_hot@ dB | `sampler` | mixed |
+| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | @sampler_sfdr_mismatch:tt@ dB | | | `sampler` | mixed |
+| `sampler_sfdr_stretch` (stretch) | at least 76 dB | @sampler_sfdr:tt@ dB | @sampler_sfdr:ss_cold@ dB | @sampler_sfdr:ff_hot@ dB | `sampler` | mixed |
+| `pair_sfdr`, the pair alone into MIM loads | at least 70 dB | @pair_sfdr:tt@ dB | @pair_sfdr:ss_cold@ dB | @pair_sfdr:ff_hot@ dB | `pair` (`bootstrap.toml`) | extracted |
+| `boost_startup` | at most 3 cycles | @boost_startup:tt@ | @boost_startup:ss_cold@ | @boost_startup:ff_hot@ | `startup` | mixed |
+| `device_stress`, both power-up orders | at most 2.0 V | @device_stress:tt@ V | @device_stress:ss_cold@ V | @device_stress:ff_hot@ V | `stress` | mixed |
+| `rail_phase_margin` | at least 45° | @rail_phase_margin:tt@° | @rail_phase_margin:ss_cold@° | @rail_phase_margin:ff_hot@° | `rail` | schematic |
+| `logic_rail_phase_margin` | at least 45° | @logic_rail_phase_margin:tt@° | @logic_rail_phase_margin:ss_cold@° | @logic_rail_phase_margin:ff_hot@° | `rail` | schematic |
+| `comparator_resolve`, ±1.17 mV | at most 30 ns | @comparator_resolve:tt@ ns | @comparator_resolve:ss_cold@ ns | @comparator_resolve:ff_hot@ ns | `comparator` | schematic |
+| `levels_typical` | at most 2 LSB | @levels_typical:tt@ LSB | | | `conversion` | mixed |
+| `levels` | at most 2 LSB | @levels:tt@ LSB | @levels:ss_cold@ LSB | @levels:ff_hot@ LSB | `conversion` | mixed |
+| `power` | at most 400 µW | @power:tt@ µW | | | `conversion` | mixed |
+| `offset` (stretch, no limit) | | @offset:tt@ LSB | @offset:ss_cold@ LSB | @offset:ff_hot@ LSB | `conversion` | mixed |
+| `gain_error` (stretch, no limit) | | @gain_error:tt@ % | @gain_error:ss_cold@ % | @gain_error:ff_hot@ % | `conversion` | mixed |
+| `model_agreement`, eight levels | at most 1 LSB | @model_agreement:tt@ LSB | @model_agreement:ss_cold@ LSB | @model_agreement:ff_hot@ LSB | `conversion` | model and mixed |
+| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | @model_dnl:tt@ LSB | | | `model` | model |
+| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | @model_inl:tt@ LSB | | | `model` | model |
+| `model_sndr`, noise estimated from `.noise` | at least 58 dB | @model_sndr:tt@ dB | @model_sndr:ss_cold@ dB | @model_sndr:ff_hot@ dB | `model` | model |
+| `model_sndr_stretch` (stretch) | at least 60 dB | @model_sndr_stretch:tt@ dB | @model_sndr_stretch:ss_cold@ dB | @model_sndr_stretch:ff_hot@ dB | `model` | model |
+| `logic_bench`, failures | 0 | @logic_bench:tt@ | | | `logic` | RTL |
+| `logic_reset`, unknown outputs | 0 | @logic_reset:tt@ | | | `logic` | RTL |
+| `flow_violations` | 0 | @flow_violations:tt@ | | | `flow` | flow |
+| `flow_setup_slow`, `flow_hold_slow` | at least 0 | @flow_setup_slow:tt@ ns, @flow_hold_slow:tt@ ns | | | `flow` | flow |
+| `flow_setup_fast`, `flow_hold_fast` | at least 0 | @flow_setup_fast:tt@ ns, @flow_hold_fast:tt@ ns | | | `flow` | flow |
 
 Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| `logic_cell_stress` | at most 2.0 V | **2.0112 V, missed** | 1.9421 V | 1.9087 V | `cell_stress` | schematic |
-| `rail_startup`, after a one-period ramp | at most 166.7 ns | 22.3 ns | 88.9 ns | 4.6 ns | `rail` | schematic |
-| `rail_overshoot` | at most 1.73 V | 1.624 V | 1.578 V | 1.639 V | `rail` | schematic |
-| `overrange_code`, -1.32 V | at most 0 | 0 | 0 | 0 | `stress` | mixed |
+| `pair_stress`, fine step through each hold edge | at most 1.95 V | @pair_stress:tt@ V | @pair_stress:ss_cold@ V | @pair_stress:ff_hot@ V | `pair_stress` | mixed |
+| `logic_cell_stress` | at most 2.0 V | @logic_cell_stress:tt@ V | @logic_cell_stress:ss_cold@ V | @logic_cell_stress:ff_hot@ V | `cell_stress` | schematic |
+| `shifter_edge` | at most 1 ns | @shifter_edge:tt@ ns | @shifter_edge:ss_cold@ ns | @shifter_edge:ff_hot@ ns | `shifter` | schematic |
+| `shifter_stress` | at most 1.95 V | @shifter_stress:tt@ V | @shifter_stress:ss_cold@ V | @shifter_stress:ff_hot@ V | `shifter` | schematic |
+| `rail_startup`, after a one-period ramp | at most 166.7 ns | @rail_startup:tt@ ns | @rail_startup:ss_cold@ ns | @rail_startup:ff_hot@ ns | `rail` | schematic |
+| `rail_overshoot` | at most 1.73 V | @rail_overshoot:tt@ V | @rail_overshoot:ss_cold@ V | @rail_overshoot:ff_hot@ V | `rail` | schematic |
+| `logic_rail_startup` | at most 166.7 ns | @logic_rail_startup:tt@ ns | @logic_rail_startup:ss_cold@ ns | @logic_rail_startup:ff_hot@ ns | `rail` | schematic |
+| `logic_rail_peak` | at most 1.40 V | @logic_rail_peak:tt@ V | @logic_rail_peak:ss_cold@ V | @logic_rail_peak:ff_hot@ V | `rail` | schematic |
+| `logic_rail_level`, against 9/8 vref | at most 2 % | @logic_rail_level:tt@ % | @logic_rail_level:ss_cold@ % | @logic_rail_level:ff_hot@ % | `rail` | schematic |
+| `logic_rail_good_trip` | 1.28 to 1.32 V | @logic_rail_good_trip:tt@ V | @logic_rail_good_trip:ss_cold@ V | @logic_rail_good_trip:ff_hot@ V | `rail` | schematic |
+| `rail_no_load` | at most 3 % | @rail_no_load:tt@ % | @rail_no_load:ss_cold@ % | @rail_no_load:ff_hot@ % | `rail` | schematic |
+| `logic_rail_no_load` | at most 3 % | @logic_rail_no_load:tt@ % | @logic_rail_no_load:ss_cold@ % | @logic_rail_no_load:ff_hot@ % | `rail` | schematic |
+| `vref_late_rail_overshoot`, vref 1 µs after vdd | at most 1.73 V | @vref_late_rail_overshoot:tt@ V | @vref_late_rail_overshoot:ss_cold@ V | @vref_late_rail_overshoot:ff_hot@ V | `rail` | schematic |
+| `vref_late_logic_rail_peak` | at most 1.40 V | @vref_late_logic_rail_peak:tt@ V | @vref_late_logic_rail_peak:ss_cold@ V | @vref_late_logic_rail_peak:ff_hot@ V | `rail` | schematic |
+| `vref_late_boost_startup` | at most 3 cycles | @vref_late_boost_startup:tt@ | @vref_late_boost_startup:ss_cold@ | @vref_late_boost_startup:ff_hot@ | `startup` | mixed |
+| `overrange_code`, -1.32 V | at most 0 | @overrange_code:tt@ | @overrange_code:ss_cold@ | @overrange_code:ff_hot@ | `stress` | mixed |
+| `vref_late_code`, first frame with vref late | at most 0 | @vref_late_code:tt@ | @vref_late_code:ss_cold@ | @vref_late_code:ff_hot@ | `stress` | mixed |
 
-The row `pair_stress` (at most 1.95 V, bench `pair_stress`, the drawn pair
-with its phase buffers and loads) came after that run, together with a wider
-shield in the pair. Its figures and those of the benches it bears on are in
-the failure note "Shield overstressed by the fast discharge at the hold
-edge".
-
-The two stress rows are missed because floating stack nodes inside the
-kit's flip-flops and NAND gates are kicked about 0.5 V beyond the 1.6 V core
-rail (failure note "Kit cells on the core rail still overshoot at their
-stack nodes"). Both are listed in `signoff/pending` with their reasons. The
-model's SNDR stretch is missed at ss_cold and ff_hot because the estimated
-comparator noise (255 to 355 µV rms) is above the stretch budget of 120 µV.
-The four planted faults are caught in the same run: the swapped inputs of
-the LDO's start-up comparator fail `rail_overshoot`, a unit capacitor pasted
-twice into the CDAC netlist fails `model_dnl` (through the model's block
-run), step 9's flag left out of the end-of-frame clear in the RTL fails
-`logic_bench`, and the missing via in the pair fails LVS. The crossings of
-the corners are in `doc/crossings.md`, where all 24 figures are met.
+@summary@
 
 ### CPU and wall time
 
-The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 31.6 minutes
-of wall time (1894 s) and 178 CPU-minutes, of which `signoff run` on
-`naiad.toml` spent 1532 s on the rows and 273 s on the faults. That is over
-the aim of 30 minutes. The conversion bench simulates one frame after reset
-for each of the eight levels, with Gear integration, a 1 ns step ceiling and
-the KLU solver, and also runs the model's CDAC and sampler block runs. It
-took 26.45 CPU-minutes at tt, 32.38 at ss_cold and 24.59 at ff_hot, so one
-level costs about 2.9 CPU-minutes at tt against the aim of 2 (failure note
-"Conversion run over its CPU budget"). The stress run took 6.77, 7.58 and
-6.70 CPU-minutes. The model bench's ngspice block runs took 2.74, 2.67 and
-2.51 CPU-minutes, and 0.22 on average for each mismatch set, whose CDAC run
-reads its charge from a meter capacitor so that it can take 5 ns steps.
-The same code before its last refactor (commit ccf112a, the same decks but
-for the noise run's inputs, and the same figures) took 29.2 minutes and 164
-CPU-minutes with the same figures, so the wall time moves by a few minutes
-from run to run.
-The run of commit fe679cb, before the meter capacitor, took 33.3 minutes
-and 191 CPU-minutes, and the previous issue's run of commit 32e721f, without
-the model, logic bench, flow and two of the faults, took 23.1 minutes.
+@cputext@
 
 ## Running it
 
@@ -174,6 +154,12 @@ holds the pair's SFDR into one array's MIM load a side to the 70 dB of
 `sampler_sfdr` at three corners. In `signoff/naiad.toml` the pair is
 simulated from that extraction in every bench that holds it.
 
+The pair's own stress is held by `pair_stress` in `signoff/naiad.toml`: the
+extracted pair with its shifters, phase buffers and load, through frames at
+±FS and 10 % beyond, with a 5 ps step over each hold edge. The whole-ADC
+stress run steps too coarsely to see the 15 ps peak of that edge (failure
+note "Shield overstressed by the fast discharge at the hold edge").
+
 ![bootstrap pair](doc/bootstrap_pair.png)
 
 ## Tools
@@ -201,8 +187,8 @@ then `signoff run` on every configuration in `signoff/`.
 | `model/` | the real-number model `naiad_model.sv` and its testbench |
 | `flow/` | the Yosys script that maps the logic for transistor runs, and the stock OpenROAD flow of the logic (`config.mk`, `constraint.sdc`, `run_flow.py`) |
 | `layout/` | the Magic Tcl script of the bootstrap pair and its make rules |
-| `benches/` | ngspice decks of the rail, startup, sampler, comparator, CDAC, pair and pair stress benches, and the logic testbench and reset test |
-| `naiad/` | budget, spectrum, linearity, levels and stress measurements, netlist writers, the command benches (conversion, stress, model, logic), the crossings runner |
+| `benches/` | ngspice decks of the rail, startup, sampler, comparator, CDAC, shifter, pair and pair stress benches, and the logic testbench and reset test |
+| `naiad/` | budget, spectrum, linearity, levels and stress measurements, netlist writers, the runner that the command benches share (with its spare cores), the command benches (conversion, stress, model, logic), the crossings runner |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `signoff/` | the two configurations, the copy of the locked limits, and `pending` |
 | `crossings/` | the configuration of the crossings, outside CI |

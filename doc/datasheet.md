@@ -1,14 +1,18 @@
 # naiad-sampler datasheet
 
-naiad-sampler is a 10-bit, 500 kS/s fully differential SAR ADC on SKY130 for the housekeeping channel of a power-management chip. It reads divided-down rails, current-sense outputs and die temperature over a ±1.2 V differential range around 0.9 V. The input is sampled on the top plates of two binary-weighted MIM arrays through a pair of constant-VGS bootstrapped switches, so the switch resistance hardly moves with the input and the sampler stays linear up to Nyquist. A preamplifier and a StrongARM latch compare the two top plates, and a synchronous SAR logic steps the bottom plates through inverters supplied from vref. Every block runs from vdda, a 1.6 V core rail that an on-chip LDO makes from vdd, because a node that switches from the 1.98 V supply is kicked past the 2.0 V stress limit.
+naiad-sampler is a 10-bit, 500 kS/s fully differential SAR ADC on SKY130 for the housekeeping channel of a power-management chip. It reads divided-down rails, current-sense outputs and die temperature over a ±1.2 V differential range around 0.9 V. The input is sampled on the top plates of two binary-weighted MIM arrays through a pair of constant-VGS bootstrapped switches, so the switch resistance hardly moves with the input and the sampler stays linear up to Nyquist. A preamplifier and a StrongARM latch compare the two top plates, and a synchronous SAR logic steps the bottom plates through inverters supplied from vref.
+
+Two on-chip LDOs make the rails from vdd. The analog blocks run from vdda, a 1.6 V core rail (4/3 of vref), and every kit cell of the logic from vddl, a 1.35 V logic rail (9/8 of vref). A node that switches from the 1.98 V supply would be kicked past the 2.0 V stress limit, and the kit cells' floating stack nodes are kicked about 0.5 V past their own rail, which the 1.35 V rail keeps under the limit. Level shifters take trk, dbl, the comparator clock, the code and eoc up to vdda, and the comparator's decision and the core rail-good flag come down to vddl through two inverters each.
 
 ```
- vdd, vref -> [core_ldo] -> vdda 1.6 V, rail_good      clk, rst_n, start -> [pin_receiver] x3
- vip -1k-+--[bootstrap_pair]--+-- topp --[cdac P]== bottom-plate drivers <- pa, pb, pu9
- vin -1k-+   trk, dbl         +-- topn --[cdac N]== bottom-plate drivers <- na, nb, nu9
-                                   |        |
-                             [preamp]-[strongarm + SR latch]-> cmp_out
- receivers, rst_n AND rail_good -> [sar_logic: Johnson counter, decision register] -> code9..0, eoc
+ vdd, vref -[core_ldo]--> vdda 1.6 V, core_good     bootstrap pair, preamp, bias, latch, shifter outputs
+ vdd, vref -[logic_ldo]-> vddl 1.35 V, logic_good   kit cells, pin receivers, shifter inputs
+ clk, rst_n, start -[pin_receiver] x3 (vddl)
+ vip -1k-+--[bootstrap_pair]--+-- topp --[cdac P]== bottom-plate drivers on vref <- pa, pb, pu9
+ vin -1k-+   trk, dbl         +-- topn --[cdac N]== bottom-plate drivers on vref <- na, nb, nu9
+             ^ [level_up] x3         |        |
+             |                 [preamp]-[strongarm + SR latch]-[level_down]-> cmp (vddl)
+ rst_n AND core_good AND logic_good -> [sar_logic on vddl] -[level_up] x11-> code9..0, eoc (vdda)
  [bias] -> vbn (preamp tail)                  vref 1.2 V, [vref_decap]
 ```
 
@@ -17,13 +21,13 @@ naiad-sampler is a 10-bit, 500 kS/s fully differential SAR ADC on SKY130 for the
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vip, vin | in | 0.3 to 1.5 V each | ±1.2 V differential full scale around 0.9 V, driven through 1 kΩ each |
-| vref | in | 1.2 V | supplies the bottom-plate drivers and sets the LDO's level, decoupled on chip (124 pF) |
-| clk | in | 0 to vdd, 6 MHz | 12 cycles a conversion, through a pin receiver |
-| rst_n | in | 0 to vdd | low clears the logic; hold it low for two cycles after power-up |
+| vref | in | 1.2 V | supplies the bottom-plate drivers and sets both rails, decoupled on chip (124 pF) |
+| clk | in | 0 to vdd, 6 MHz | 12 cycles a conversion, through a pin receiver on vddl |
+| rst_n | in | 0 to vdd | low clears the logic. Hold it low for two cycles after power-up, and raise it only once vref has settled (see Power sequences) |
 | start | in | 0 to vdd | taken at a rising clk edge; held high, conversions run back to back |
 | code9 … code0 | out | 0 to vdda | offset binary, loaded at the edge that closes cycle 11 and held until the next load, 12 cycles later |
 | eoc | out | 0 to vdda | rises at the falling clk edge half a cycle after the code loads and stays high for one cycle, so a host that captures the code on eoc rising has about 83 ns of setup |
-| vdd | supply | 1.62 to 1.98 V | feeds only the LDO and the pin receivers' pass devices |
+| vdd | supply | 1.62 to 1.98 V | feeds only the two LDOs and the pin receivers' pass devices |
 | vss | supply | 0 V | |
 
 The outputs swing to vdda (1.55 to 1.65 V), which a 1.8 V receiver reads as high.
@@ -55,34 +59,72 @@ The input is sampled at the falling edge of trk, at the start of cycle 1. The to
 
 The host should capture the code on the rising edge of eoc. The code and eoc leave through identical level shifters, and their skew depends on the shifters' mismatch and on the load of each pin. Because the code settles half a cycle before eoc rises and does not change until well after eoc falls, a few nanoseconds of skew in either direction are harmless.
 
+## Supplies and power sequences
+
+| Rail | Level | Made from | Loads |
+|---|---|---|---|
+| vdda | 4/3·vref = 1.60 V | vdd through `core_ldo`, at least 200 pF of MOS decoupling | bootstrap pair, preamp, bias, latch, shifter outputs and output pins |
+| vddl | 9/8·vref = 1.35 V | vdd through `logic_ldo`, at least 100 pF of MOS decoupling | every kit cell, pin receivers, shifter inputs |
+
+Each LDO regulates by the ratio of a matched `res_high_po` divider, so both rails follow vref. Each has a start-up path that holds its pass gate on from the start of the vdd ramp, so the two rails rise together with vdd, and a rail-good flag on its divider tap. The internal reset is rst_n AND both flags. The rail bench gives each rail's rejection of vdd ripple at 1 MHz and its headroom (vdd minus the rail at peak load):
+
+| Corner | vdda rejection | vdda headroom | vddl rejection | vddl headroom |
+|---|---|---|---|---|
+| tt | @psrr_a:tt@ dB | @head_a:tt@ V | @psrr_l:tt@ dB | @head_l:tt@ V |
+| ss_cold | @psrr_a:ss_cold@ dB | @head_a:ss_cold@ V | @psrr_l:ss_cold@ dB | @head_l:ss_cold@ V |
+| ff_hot | @psrr_a:ff_hot@ dB | @head_a:ff_hot@ V | @psrr_l:ff_hot@ dB | @head_l:ff_hot@ V |
+
+At ss_cold the core LDO is in dropout at peak load, so vdda follows vdd there and rejects almost none of its ripple. The logic rail keeps over 25 dB at every corner.
+
+Two power sequences are allowed:
+
+| Sequence | What happens | Checked by |
+|---|---|---|
+| vref settled before vdd rises, rst_n low for two cycles after the ramp | both rails follow vdd up, vddl within 0.1 V of vdda until it is let go near 1.25 V, and both regulate within one clock period of the ramp's end | rail bench (`rail_startup`, `rail_overshoot`, `logic_rail_startup`, `logic_rail_peak`), startup and stress benches from a one-period ramp |
+| vdd first, vref up to 1 µs later, rst_n raised once vref has settled | while vref is absent neither hold path acts and both rails float on leakage (vdda @float_a:tt@ V and vddl @float_l:tt@ V at tt), then both come up under the same peak limits and the flags release the reset @release:tt@ ns after vref reaches 95 % at tt (@release:ss_cold@ ns at ss_cold) | rail bench (`vref_late_rail_overshoot`, `vref_late_logic_rail_peak`), startup bench (`vref_late_boost_startup`), stress bench (`vref_late_code` and `device_stress`, whose run in this order converts a full-scale frame) |
+
+rst_n must rise only once vref has settled. The rail-good flags compare their taps with vref itself, so they check the loop's error and not the rail, and a low vref would let the logic leave reset on a rail below the 1.28 V at which its timing is signed off.
+
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 4e3cd6a on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair extracted from its layout and the kit's standard cells extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit @commit@ on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair extracted from its layout and the kit's standard cells, those of the logic among them, extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Sampler SFDR, −1 dBFS at 242.2 kHz | at least 70 dB (76 dB stretch) | 80.28 dB | 80.54 dB | 82.99 dB | mixed |
-| Sampler SFDR, worst of 5 mismatch samples | at least 70 dB | 79.95 dB | | | mixed |
-| Pair SFDR, the pair alone into MIM loads | at least 70 dB | 79.84 dB | 79.19 dB | 75.75 dB | extracted (`bootstrap.toml`) |
-| Boost start-up after a one-period vdd ramp | at most 3 cycles | 1.04 | 2.04 | 1.01 | mixed |
-| Largest device voltage | at most 2.0 V | **2.1395 V** | **2.0686 V** | **2.0811 V** | mixed |
-| Comparator, ±1.17 mV resolved | at most 30 ns | 0.466 ns | 0.806 ns | 0.365 ns | schematic |
-| Level error, eight DC levels, endpoint-corrected | at most 2 LSB | 0.706 LSB | 0.566 LSB | 1.567 LSB | mixed |
-| Offset (untrimmed) | | 0 LSB | 0 LSB | 0.5 LSB | mixed |
-| Gain error (untrimmed) | | 2.01 % | 1.78 % | 2.79 % | mixed |
-| Power | at most 400 µW at tt | 142.8 µW | 108.9 µW | 199.4 µW | mixed |
-| Model against transistors, eight levels | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and mixed |
-| DNL, worst of 20 mismatch sets | under 0.5 LSB | 0.276 LSB | | | model |
-| INL, worst of 20 mismatch sets | under 1 LSB | 0.288 LSB | | | model |
-| SNDR, −1 dBFS at 248.9 kHz, 4096 points (noise estimated) | at least 58 dB (60 dB stretch) | 60.30 dB | 59.98 dB | 59.61 dB | model |
-| LDO phase margin, worst load | at least 45° | 76.9° | 115.3° | 71.5° | schematic |
-| LDO start-up to 95 % after the ramp | at most 166.7 ns | 22.3 ns | 88.9 ns | 4.6 ns | schematic |
-| LDO overshoot at power-up | at most 1.73 V | 1.624 V | 1.578 V | 1.639 V | schematic |
-| Logic testbench failures | 0 | 0 | | | RTL |
-| Unknown outputs after reset | 0 | 0 | | | RTL |
-| Routing and DRC violations | 0 | 0 | | | flow |
-| Setup and hold slack, slow corner, 5 % derate | at least 0 | 4.362 ns, 0.978 ns | | | flow |
-| Setup and hold slack, fast corner, 5 % derate | at least 0 | 8.296 ns, 0.350 ns | | | flow |
+| Sampler SFDR, −1 dBFS at 242.2 kHz | at least 70 dB (76 dB stretch) | @sampler_sfdr:tt@ dB | @sampler_sfdr:ss_cold@ dB | @sampler_sfdr:ff_hot@ dB | mixed |
+| Sampler SFDR, worst of 5 mismatch samples | at least 70 dB | @sampler_sfdr_mismatch:tt@ dB | | | mixed |
+| Pair SFDR, the pair alone into MIM loads | at least 70 dB | @pair_sfdr:tt@ dB | @pair_sfdr:ss_cold@ dB | @pair_sfdr:ff_hot@ dB | extracted (`bootstrap.toml`) |
+| Boost start-up after a one-period vdd ramp | at most 3 cycles | @boost_startup:tt@ | @boost_startup:ss_cold@ | @boost_startup:ff_hot@ | mixed |
+| Boost start-up with vref 1 µs after vdd | at most 3 cycles | @vref_late_boost_startup:tt@ | @vref_late_boost_startup:ss_cold@ | @vref_late_boost_startup:ff_hot@ | mixed |
+| Largest device voltage, whole ADC from power-up in both orders | at most 2.0 V | @device_stress:tt@ V | @device_stress:ss_cold@ V | @device_stress:ff_hot@ V | mixed |
+| Largest device voltage in the pair, fine step through each hold edge | at most 1.95 V | @pair_stress:tt@ V | @pair_stress:ss_cold@ V | @pair_stress:ff_hot@ V | mixed |
+| Largest device voltage in a lightly loaded flip-flop on vddl | at most 2.0 V | @logic_cell_stress:tt@ V | @logic_cell_stress:ss_cold@ V | @logic_cell_stress:ff_hot@ V | mixed |
+| Comparator, ±1.17 mV resolved | at most 30 ns | @comparator_resolve:tt@ ns | @comparator_resolve:ss_cold@ ns | @comparator_resolve:ff_hot@ ns | schematic |
+| Level error, eight DC levels, endpoint-corrected | at most 2 LSB | @levels:tt@ LSB | @levels:ss_cold@ LSB | @levels:ff_hot@ LSB | mixed |
+| Offset (untrimmed) | | @offset:tt@ LSB | @offset:ss_cold@ LSB | @offset:ff_hot@ LSB | mixed |
+| Gain error (untrimmed) | | @gain_error:tt@ % | @gain_error:ss_cold@ % | @gain_error:ff_hot@ % | mixed |
+| Power | at most 400 µW at tt | @power:tt@ µW | @power_ss@ µW | @power_ff@ µW | mixed |
+| Model against transistors, eight levels | at most 1 LSB | @model_agreement:tt@ LSB | @model_agreement:ss_cold@ LSB | @model_agreement:ff_hot@ LSB | model and mixed |
+| DNL, worst of 20 mismatch sets | under 0.5 LSB | @model_dnl:tt@ LSB | | | model |
+| INL, worst of 20 mismatch sets | under 1 LSB | @model_inl:tt@ LSB | | | model |
+| SNDR, −1 dBFS at 248.9 kHz, 4096 points (noise estimated) | at least 58 dB (60 dB stretch) | @model_sndr:tt@ dB | @model_sndr:ss_cold@ dB | @model_sndr:ff_hot@ dB | model |
+| Core LDO phase margin, worst load | at least 45° | @rail_phase_margin:tt@° | @rail_phase_margin:ss_cold@° | @rail_phase_margin:ff_hot@° | schematic |
+| Logic LDO phase margin, worst load | at least 45° | @logic_rail_phase_margin:tt@° | @logic_rail_phase_margin:ss_cold@° | @logic_rail_phase_margin:ff_hot@° | schematic |
+| Core rail start-up to 95 % after the ramp | at most 166.7 ns | @rail_startup:tt@ ns | @rail_startup:ss_cold@ ns | @rail_startup:ff_hot@ ns | schematic |
+| Core rail peak at power-up, vref first / vref late | at most 1.73 V | @rail_overshoot:tt@ / @vref_late_rail_overshoot:tt@ V | @rail_overshoot:ss_cold@ / @vref_late_rail_overshoot:ss_cold@ V | @rail_overshoot:ff_hot@ / @vref_late_rail_overshoot:ff_hot@ V | schematic |
+| Logic rail start-up to 95 % after the ramp | at most 166.7 ns | @logic_rail_startup:tt@ ns | @logic_rail_startup:ss_cold@ ns | @logic_rail_startup:ff_hot@ ns | schematic |
+| Logic rail peak at power-up, vref first / vref late | at most 1.40 V | @logic_rail_peak:tt@ / @vref_late_logic_rail_peak:tt@ V | @logic_rail_peak:ss_cold@ / @vref_late_logic_rail_peak:ss_cold@ V | @logic_rail_peak:ff_hot@ / @vref_late_logic_rail_peak:ff_hot@ V | schematic |
+| Logic rail against 9/8·vref, idle and peak load | within 2 % | @logic_rail_level:tt@ % | @logic_rail_level:ss_cold@ % | @logic_rail_level:ff_hot@ % | schematic |
+| Logic rail-good trip | 1.28 to 1.32 V | @logic_rail_good_trip:tt@ V | @logic_rail_good_trip:ss_cold@ V | @logic_rail_good_trip:ff_hot@ V | schematic |
+| Rails with no load, against idle load (core / logic) | within 3 % | @rail_no_load:tt@ / @logic_rail_no_load:tt@ % | @rail_no_load:ss_cold@ / @logic_rail_no_load:ss_cold@ % | @rail_no_load:ff_hot@ / @logic_rail_no_load:ff_hot@ % | schematic |
+| Level shifter edge into a phase buffer | at most 1 ns | @shifter_edge:tt@ ns | @shifter_edge:ss_cold@ ns | @shifter_edge:ff_hot@ ns | schematic |
+| Code of a frame 10 % beyond −FS | 0 | @overrange_code:tt@ | @overrange_code:ss_cold@ | @overrange_code:ff_hot@ | mixed |
+| First code with vref late, against vref first | 0 | @vref_late_code:tt@ | @vref_late_code:ss_cold@ | @vref_late_code:ff_hot@ | mixed |
+| Logic testbench failures | 0 | @logic_bench:tt@ | | | RTL |
+| Unknown outputs after reset | 0 | @logic_reset:tt@ | | | RTL |
+| Routing and DRC violations | 0 | @flow_violations:tt@ | | | flow |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 | @flow_setup_slow:tt@ ns, @flow_hold_slow:tt@ ns | | | flow |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 | @flow_setup_fast:tt@ ns, @flow_hold_fast:tt@ ns | | | flow |
 
 The model's parameters at each corner came from its block runs in the same run:
 

@@ -56,7 +56,7 @@ The mismatch run of the sampler at tt (`--samples 5`, the nominal run and five s
 
 ## Whole-ADC stress run
 
-The stress bench of the whole ADC was run on a scratch copy of the fixed design twice at each of ss_cold and tt: once as committed (Gear, default trtol, 1 ns ceiling) and once at a truncation tolerance of 1 with a 0.2 ns ceiling, each with `NAIAD_RUNS_AT_ONCE=1 signoff sim signoff/naiad.toml stress --corner ss_cold` (or `tt`). The two settings now agree on `device_stress` within 12 mV: 1.8198 V against 1.8319 V at ss_cold and 1.8653 V against 1.8688 V at tt. The committed setting still misses the short peak on the shield, which the reference puts first at ss_cold (1.832 V on the N side, whose input is high only in the overrange frame) and the committed run leaves out of its worst ten. At tt the shield is not among the worst 24 of either run. The runs took 5.05 and 3.89 CPU-minutes as committed, and 12.20 and 12.24 at the reference setting. Sampler devices are named by their schematic path with the extracted instance in parentheses.
+The stress bench of the whole ADC was run on a scratch copy of the fixed design twice at each of ss_cold and tt: once as committed (Gear, default trtol, 1 ns ceiling) and once at a truncation tolerance of 1 with a 0.2 ns ceiling, each with `NAIAD_RUNS_AT_ONCE=1 signoff sim signoff/naiad.toml stress --corner ss_cold` (or `tt`). The two settings now agree on `device_stress` within 12 mV: 1.8198 V against 1.8319 V at ss_cold and 1.8653 V against 1.8688 V at tt. The committed setting still misses the short peak on the shield, which the reference puts first at ss_cold (1.832 V on the N side, whose input is high only in the overrange frame) and the committed run leaves out of its worst ten. At tt the shield is not among the worst 24 of either run. The runs took 5.05 and 3.89 CPU-minutes as committed, and 12.20 and 12.24 at the reference setting. Sampler devices are named by their schematic path with the extracted instance in parentheses. These runs still took the logic's kit cells from the kit's own SPICE, without junctions (failure note "Kit cells inside the logic simulated without junctions"), so the logic devices in the tables below read differently in CI, where they are extracted.
 
 At ss_cold:
 
