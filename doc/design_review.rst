@@ -357,8 +357,8 @@ datasheet give the figures of the last clean-clone run of ``.ci/run``.
        CPU-minutes, because ``signoff run -j 4`` with two runs a command
        bench kept only about 4.6 cores busy.
      - medium
-     - ``.ci/run`` gives ``signoff run`` half the cores and keeps the other
-       half as spare cores that the command benches take, one for each
+     - ``.ci/run`` gives ``signoff run`` three quarters of the cores and
+       keeps the rest as spare cores that the command benches take, one for each
        ngspice run beyond their first, so no more runs than cores are
        active and a bench left alone at the end takes every free core.
      - The README's CPU table, with the wall and CPU time of the last

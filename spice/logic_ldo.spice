@@ -122,6 +122,10 @@ XC3 start_diode start_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.2
 XC4 start_out start_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt at the shortest length, a small load on start_out
 XC6 start start_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A fifth of a bias unit keeps the mirror conducting while both inputs are
+* off, so XC4 holds start_out at vdd when vref rises late. With no current
+* there, XC2's gate-drain charge lifted start_out 33 mV over vdd at ff_hot.
+XC10 start_diode vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * About twenty bias units pull start low in about 2 ns. They carry current only
 * while the rail is low, when the lvt stage above them holds start high.
 XC7 start vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

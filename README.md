@@ -125,13 +125,13 @@ second on `naiad.toml` and `bootstrap.toml`):
 
 ```
 make test
-signoff run -j 4 signoff/naiad.toml
+signoff run -j 6 signoff/naiad.toml
 ```
 
 A command bench (conversion, stress, model) starts several ngspice runs of
 its own, up to `NAIAD_RUNS_AT_ONCE` (four by default). `.ci/run` gives
-`signoff run` half the cores and lists the other half as spare cores in
-`NAIAD_SPARE_CORES`, a folder of lock files. Each command bench runs its
+`signoff run` three quarters of the cores and lists the rest as spare cores
+in `NAIAD_SPARE_CORES`, a folder of lock files. Each command bench runs its
 first ngspice on its own signoff slot and takes a spare core for every
 further one, so no more runs than cores are active, and a conversion that is
 left alone at the end of the run still uses every free core.
