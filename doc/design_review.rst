@@ -309,6 +309,25 @@ datasheet give the figures of the last clean-clone run of ``.ci/run``.
      - ``logic_rail_level`` and ``logic_rail_good_trip`` (rail bench) at
        every corner, and the flow, timed at ``ss_n40C_1v28`` and
        ``ff_n40C_1v56``.
+   * - R36
+     - ``device_stress`` read 1.969 V at ss_cold in CI, from the default
+       truncation tolerance and a 1 ns step ceiling. At a tolerance of 1
+       with a 0.2 ns ceiling the same deck read 2.052 V across the shield
+       of the bootstrap's N switch: at the hold edge the discharge device
+       pulled the shield's source from 1.24 V to 0.72 V while the gate was
+       still near 2.8 V, for about 15 ps above 2.0 V.
+     - high
+     - The shield is 24 µm wide, six times the discharge device, and the
+       top switch 4 µm, so the shield's source stays high while the gate is
+       still boosted (the boost falls by about 0.15 V). A slower edge for
+       the discharge device was tried and lost about 15 dB of SFDR. The
+       pair's stress is held by a bench of its own with a 5 ps step through
+       each hold edge, shown converged, and the whole-ADC run is compared
+       once with the fine reference (failure note "Shield overstressed by
+       the fast discharge at the hold edge").
+     - ``pair_stress`` (drawn pair with its shifters, phase buffers and
+       load, ±FS and 10 % beyond, at most 1.95 V) and ``device_stress`` at
+       every corner, ``sampler_sfdr``, ``pair_sfdr`` and ``boost_startup``.
    * - R37
      - With vdd up and vref still at zero, neither LDO's hold path can act
        and both rails float on leakage, to 0.74 V and 0.33 V at tt. The
@@ -327,7 +346,10 @@ datasheet give the figures of the last clean-clone run of ``.ci/run``.
      - ``vref_late_rail_overshoot`` and ``vref_late_logic_rail_peak`` (rail
        bench), ``vref_late_boost_startup`` (startup bench) and
        ``vref_late_code`` with ``device_stress`` (stress bench) at every
-       corner.
+       corner. That run found the LDOs' start-up logic switching at the
+       full vdd when vref arrives, which lifts its outputs over vdd at
+       ff_hot (failure note "Logic LDO's start-up comparator kicked over
+       vdd by a late vref"), and ``device_stress`` stays open there.
    * - R38
      - The core rail rejects 1 MHz ripple on vdd by only 1.1 dB at ss_cold,
        where it is in dropout (34 mV of headroom at peak load), 15 dB at tt
