@@ -32,10 +32,10 @@ drawn in a Magic Tcl script.
 
 The datasheet (`doc/datasheet.md`) gives the pins, timing, supplies and power
 sequences, budgets, power by block, input range and curves. Every figure
-below comes from one run, `.ci/run` on a clean clone of commit @commit@ on
+below comes from one run, `.ci/run` on a clean clone of commit 8c9ad63 on
 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run
 signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The
-verdicts were @verdict_naiad@ for `naiad` and @verdict_bootstrap@ for
+verdicts were SIGNOFF OPEN for `naiad` and SIGNOFF PASS for
 `bootstrap`. Corners: tt is 1.8 V and 27 °C, ss_cold 1.62 V and -40 °C with
 high R and C, ff_hot 1.98 V and 125 °C with low R and C, and vref is 1.2 V
 throughout.
@@ -50,58 +50,127 @@ in Icarus with its parameters from mixed block runs at the same corner,
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | @sampler_sfdr:tt@ dB | @sampler_sfdr:ss_cold@ dB | @sampler_sfdr:ff_hot@ dB | `sampler` | mixed |
-| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | @sampler_sfdr_mismatch:tt@ dB | | | `sampler` | mixed |
-| `sampler_sfdr_stretch` (stretch) | at least 76 dB | @sampler_sfdr:tt@ dB | @sampler_sfdr:ss_cold@ dB | @sampler_sfdr:ff_hot@ dB | `sampler` | mixed |
-| `pair_sfdr`, the pair alone into MIM loads | at least 70 dB | @pair_sfdr:tt@ dB | @pair_sfdr:ss_cold@ dB | @pair_sfdr:ff_hot@ dB | `pair` (`bootstrap.toml`) | extracted |
-| `boost_startup` | at most 3 cycles | @boost_startup:tt@ | @boost_startup:ss_cold@ | @boost_startup:ff_hot@ | `startup` | mixed |
-| `device_stress`, both power-up orders | at most 2.0 V | @device_stress:tt@ V | @device_stress:ss_cold@ V | @device_stress:ff_hot@ V | `stress` | mixed |
-| `rail_phase_margin` | at least 45° | @rail_phase_margin:tt@° | @rail_phase_margin:ss_cold@° | @rail_phase_margin:ff_hot@° | `rail` | schematic |
-| `logic_rail_phase_margin` | at least 45° | @logic_rail_phase_margin:tt@° | @logic_rail_phase_margin:ss_cold@° | @logic_rail_phase_margin:ff_hot@° | `rail` | schematic |
-| `comparator_resolve`, ±1.17 mV | at most 30 ns | @comparator_resolve:tt@ ns | @comparator_resolve:ss_cold@ ns | @comparator_resolve:ff_hot@ ns | `comparator` | schematic |
-| `levels_typical` | at most 2 LSB | @levels_typical:tt@ LSB | | | `conversion` | mixed |
-| `levels` | at most 2 LSB | @levels:tt@ LSB | @levels:ss_cold@ LSB | @levels:ff_hot@ LSB | `conversion` | mixed |
-| `power` | at most 400 µW | @power:tt@ µW | | | `conversion` | mixed |
-| `offset` (stretch, no limit) | | @offset:tt@ LSB | @offset:ss_cold@ LSB | @offset:ff_hot@ LSB | `conversion` | mixed |
-| `gain_error` (stretch, no limit) | | @gain_error:tt@ % | @gain_error:ss_cold@ % | @gain_error:ff_hot@ % | `conversion` | mixed |
-| `model_agreement`, eight levels | at most 1 LSB | @model_agreement:tt@ LSB | @model_agreement:ss_cold@ LSB | @model_agreement:ff_hot@ LSB | `conversion` | model and mixed |
-| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | @model_dnl:tt@ LSB | | | `model` | model |
-| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | @model_inl:tt@ LSB | | | `model` | model |
-| `model_sndr`, noise estimated from `.noise` | at least 58 dB | @model_sndr:tt@ dB | @model_sndr:ss_cold@ dB | @model_sndr:ff_hot@ dB | `model` | model |
-| `model_sndr_stretch` (stretch) | at least 60 dB | @model_sndr_stretch:tt@ dB | @model_sndr_stretch:ss_cold@ dB | @model_sndr_stretch:ff_hot@ dB | `model` | model |
-| `logic_bench`, failures | 0 | @logic_bench:tt@ | | | `logic` | RTL |
-| `logic_reset`, unknown outputs | 0 | @logic_reset:tt@ | | | `logic` | RTL |
-| `flow_violations` | 0 | @flow_violations:tt@ | | | `flow` | flow |
-| `flow_setup_slow`, `flow_hold_slow` | at least 0 | @flow_setup_slow:tt@ ns, @flow_hold_slow:tt@ ns | | | `flow` | flow |
-| `flow_setup_fast`, `flow_hold_fast` | at least 0 | @flow_setup_fast:tt@ ns, @flow_hold_fast:tt@ ns | | | `flow` | flow |
+| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | 79.60 dB | 80.29 dB | 82.09 dB | `sampler` | mixed |
+| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | 79.53 dB | | | `sampler` | mixed |
+| `sampler_sfdr_stretch` (stretch) | at least 76 dB | 79.60 dB | 80.29 dB | 82.09 dB | `sampler` | mixed |
+| `pair_sfdr`, the pair alone into MIM loads | at least 70 dB | 80.09 dB | 79.83 dB | 78.40 dB | `pair` (`bootstrap.toml`) | extracted |
+| `boost_startup` | at most 3 cycles | 1.06 | 2.08 | 1.02 | `startup` | mixed |
+| `device_stress`, both power-up orders | at most 2.0 V | 1.8283 V | 1.7953 V | 2.0001 V | `stress` | mixed |
+| `rail_phase_margin` | at least 45° | 76.9° | 115.3° | 70.8° | `rail` | schematic |
+| `logic_rail_phase_margin` | at least 45° | 72.7° | 77.5° | 76.4° | `rail` | schematic |
+| `comparator_resolve`, ±1.17 mV | at most 30 ns | 0.466 ns | 0.807 ns | 0.366 ns | `comparator` | schematic |
+| `levels_typical` | at most 2 LSB | 0.562 LSB | | | `conversion` | mixed |
+| `levels` | at most 2 LSB | 0.562 LSB | 0.566 LSB | 0.710 LSB | `conversion` | mixed |
+| `power` | at most 400 µW | 177.3 µW | | | `conversion` | mixed |
+| `offset` (stretch, no limit) | | 0 LSB | 0 LSB | 0 LSB | `conversion` | mixed |
+| `gain_error` (stretch, no limit) | | 2.23 % | 1.78 % | 2.90 % | `conversion` | mixed |
+| `model_agreement`, eight levels | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | `conversion` | model and mixed |
+| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.277 LSB | | | `model` | model |
+| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.278 LSB | | | `model` | model |
+| `model_sndr`, noise estimated from `.noise` | at least 58 dB | 60.25 dB | 60.01 dB | 59.61 dB | `model` | model |
+| `model_sndr_stretch` (stretch) | at least 60 dB | 60.25 dB | 60.01 dB | 59.61 dB | `model` | model |
+| `logic_bench`, failures | 0 | 0 | | | `logic` | RTL |
+| `logic_reset`, unknown outputs | 0 | 0 | | | `logic` | RTL |
+| `flow_violations` | 0 | 0 | | | `flow` | flow |
+| `flow_setup_slow`, `flow_hold_slow` | at least 0 | 0.920 ns, 1.368 ns | | | `flow` | flow |
+| `flow_setup_fast`, `flow_hold_fast` | at least 0 | 8.297 ns, 0.405 ns | | | `flow` | flow |
 
 Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| `pair_stress`, fine step through each hold edge | at most 1.95 V | @pair_stress:tt@ V | @pair_stress:ss_cold@ V | @pair_stress:ff_hot@ V | `pair_stress` | mixed |
-| `logic_cell_stress` | at most 2.0 V | @logic_cell_stress:tt@ V | @logic_cell_stress:ss_cold@ V | @logic_cell_stress:ff_hot@ V | `cell_stress` | schematic |
-| `shifter_edge` | at most 1 ns | @shifter_edge:tt@ ns | @shifter_edge:ss_cold@ ns | @shifter_edge:ff_hot@ ns | `shifter` | schematic |
-| `shifter_stress` | at most 1.95 V | @shifter_stress:tt@ V | @shifter_stress:ss_cold@ V | @shifter_stress:ff_hot@ V | `shifter` | schematic |
-| `rail_startup`, after a one-period ramp | at most 166.7 ns | @rail_startup:tt@ ns | @rail_startup:ss_cold@ ns | @rail_startup:ff_hot@ ns | `rail` | schematic |
-| `rail_overshoot` | at most 1.73 V | @rail_overshoot:tt@ V | @rail_overshoot:ss_cold@ V | @rail_overshoot:ff_hot@ V | `rail` | schematic |
-| `logic_rail_startup` | at most 166.7 ns | @logic_rail_startup:tt@ ns | @logic_rail_startup:ss_cold@ ns | @logic_rail_startup:ff_hot@ ns | `rail` | schematic |
-| `logic_rail_peak` | at most 1.40 V | @logic_rail_peak:tt@ V | @logic_rail_peak:ss_cold@ V | @logic_rail_peak:ff_hot@ V | `rail` | schematic |
-| `logic_rail_level`, against 9/8 vref | at most 2 % | @logic_rail_level:tt@ % | @logic_rail_level:ss_cold@ % | @logic_rail_level:ff_hot@ % | `rail` | schematic |
-| `logic_rail_good_trip` | 1.28 to 1.32 V | @logic_rail_good_trip:tt@ V | @logic_rail_good_trip:ss_cold@ V | @logic_rail_good_trip:ff_hot@ V | `rail` | schematic |
-| `rail_no_load` | at most 3 % | @rail_no_load:tt@ % | @rail_no_load:ss_cold@ % | @rail_no_load:ff_hot@ % | `rail` | schematic |
-| `logic_rail_no_load` | at most 3 % | @logic_rail_no_load:tt@ % | @logic_rail_no_load:ss_cold@ % | @logic_rail_no_load:ff_hot@ % | `rail` | schematic |
-| `vref_late_rail_overshoot`, vref 1 µs after vdd | at most 1.73 V | @vref_late_rail_overshoot:tt@ V | @vref_late_rail_overshoot:ss_cold@ V | @vref_late_rail_overshoot:ff_hot@ V | `rail` | schematic |
-| `vref_late_logic_rail_peak` | at most 1.40 V | @vref_late_logic_rail_peak:tt@ V | @vref_late_logic_rail_peak:ss_cold@ V | @vref_late_logic_rail_peak:ff_hot@ V | `rail` | schematic |
-| `vref_late_boost_startup` | at most 3 cycles | @vref_late_boost_startup:tt@ | @vref_late_boost_startup:ss_cold@ | @vref_late_boost_startup:ff_hot@ | `startup` | mixed |
-| `overrange_code`, -1.32 V | at most 0 | @overrange_code:tt@ | @overrange_code:ss_cold@ | @overrange_code:ff_hot@ | `stress` | mixed |
-| `vref_late_code`, first frame with vref late | at most 0 | @vref_late_code:tt@ | @vref_late_code:ss_cold@ | @vref_late_code:ff_hot@ | `stress` | mixed |
+| `pair_stress`, fine step through each hold edge | at most 1.95 V | 1.7037 V | 1.8641 V | 1.6694 V | `pair_stress` | mixed |
+| `logic_cell_stress` | at most 2.0 V | 1.5886 V | 1.6638 V | 1.5618 V | `cell_stress` | schematic |
+| `shifter_edge` | at most 1 ns | 0.175 ns | 0.174 ns | 0.178 ns | `shifter` | schematic |
+| `shifter_stress` | at most 1.95 V | 1.6775 V | 1.7227 V | 1.6898 V | `shifter` | schematic |
+| `rail_startup`, after a one-period ramp | at most 166.7 ns | 21.1 ns | 87.9 ns | 3.5 ns | `rail` | schematic |
+| `rail_overshoot` | at most 1.73 V | 1.6260 V | 1.5873 V | 1.6346 V | `rail` | schematic |
+| `logic_rail_startup` | at most 166.7 ns | 0.0 ns | 22.6 ns | 0.0 ns | `rail` | schematic |
+| `logic_rail_peak` | at most 1.40 V | 1.3679 V | 1.3567 V | 1.3732 V | `rail` | schematic |
+| `logic_rail_level`, against 9/8 vref | at most 2 % | 0.14 % | 0.10 % | 0.52 % | `rail` | schematic |
+| `logic_rail_good_trip` | 1.28 to 1.32 V | 1.2960 V | 1.2961 V | 1.2960 V | `rail` | schematic |
+| `rail_no_load` | at most 3 % | 0.31 % | 0.41 % | 1.94 % | `rail` | schematic |
+| `logic_rail_no_load` | at most 3 % | 0.05 % | 0.04 % | 0.23 % | `rail` | schematic |
+| `vref_late_rail_overshoot`, vref 1 µs after vdd | at most 1.73 V | 1.6058 V | 1.5845 V | 1.6023 V | `rail` | schematic |
+| `vref_late_logic_rail_peak` | at most 1.40 V | 1.3656 V | 1.3556 V | 1.3683 V | `rail` | schematic |
+| `vref_late_boost_startup` | at most 3 cycles | 1.90 | 2.01 | 0.90 | `startup` | mixed |
+| `overrange_code`, -1.32 V | at most 0 | 0 | 0 | 0 | `stress` | mixed |
+| `vref_late_code`, first frame with vref late | at most 0 | 0 | 0 | 0 | `stress` | mixed |
 
-@summary@
+Every row of the specification is met at every corner but one.
+`device_stress` reads 2.0001 V at ff_hot, across the NMOS of the core LDO's
+release inverter in the stress bench's second power-up, where vref comes up
+1 µs after vdd. In that order the start-up comparators and release inverters
+of both LDOs switch while vdd already sits at 1.98 V, and their edges lift a
+high output a few mV over vdd. Three recorded attempts on the logic LDO's
+comparator took it from 2.0074 V to 1.984 V (failure note "Logic LDO's
+start-up comparator kicked over vdd by a late vref"), and the row is listed
+in `signoff/pending` with that figure. In the usual order, with vref first,
+the worst device at ff_hot reads 1.982 V. The hold edge of the bootstrap
+pair, which the whole-ADC run steps over, is held by `pair_stress` with a
+converged 5 ps step (failure note "Shield overstressed by the fast discharge
+at the hold edge"). This is the first run in which the kit cells inside
+the logic are simulated from their extraction (failure note "Kit cells
+inside the logic simulated without junctions"). The model's SNDR stretch is missed at ff_hot
+(59.61 dB), because the estimated comparator noise is above the stretch
+budget. The four planted faults are caught in the same run: the swapped
+inputs of the core LDO's start-up comparator fail `rail_overshoot`, a unit
+capacitor pasted twice into the CDAC netlist fails `model_dnl`, step 9's
+flag left out of the end-of-frame clear fails `logic_bench`, and the missing
+via in the pair fails LVS.
+
+`model_agreement` sits at 1 LSB at every corner. The conversion bench prints
+each level's transistor and model codes, and for each of the five levels
+that differ, the model transition toward the transistors' code lies 0.08 to
+0.32 LSB away (failure note "Model and transistors a code apart near a
+transition"). Each output code is now stable half a cycle before eoc rises,
+and the transistor benches read it at that edge.
 
 ### CPU and wall time
 
-@cputext@
+The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 43.9
+minutes of wall time (2635 s) and 213.8 CPU-minutes (12825 s of user and
+system time from `/usr/bin/time`). `signoff run` on `naiad.toml` spent
+2278 s on its rows and 274 s on its faults, and `bootstrap.toml` under a
+minute. That is over the aim of 30 minutes and over the 170 CPU-minutes of
+the budget below. The table gives each bench's CPU minutes in that run:
+for a command bench the CPU time of its ngspice runs as it prints it (the
+model bench's Icarus runs are not in it), and for a deck the wall time of
+each run from its files, which is its CPU time on a core of its own.
+
+| Bench | tt | ss_cold | ff_hot | Samples at tt | Total | Budget |
+|---|---|---|---|---|---|---|
+| `conversion` (eight levels and two block runs) | 28.19 | 34.34 | 26.17 | | 88.70 | 60, **missed** |
+| `sampler` | 4.42 | 4.63 | 4.14 | 22.76 (5) | 35.95 | 36 |
+| `stress` (two power-ups) | 10.06 | 10.89 | 9.13 | | 30.08 | 18, **missed** |
+| `startup` (two power-ups) | 6.84 | 7.99 | 6.39 | | 21.22 | 22 |
+| `model` | 2.42 | 2.53 | 2.25 | 4.51 (20) | 11.71 | 12 |
+| `pair_stress` | 0.83 | 0.85 | 0.74 | | 2.41 | 3 |
+| `pair` (`bootstrap.toml`) | 0.52 | 0.51 | 0.48 | | 1.51 | 2 |
+| `flow` | 1.39 | | | | 1.39 | 2 |
+| `rail` | 0.41 | 0.43 | 0.39 | | 1.23 | 1.5 |
+| `comparator` | 0.30 | 0.31 | 0.31 | | 0.91 | 1 |
+| `shifter`, `cell_stress`, `logic` | 0.10 | 0.09 | 0.09 | | 0.28 | 0.5 |
+| faults, build and tests (by difference) | | | | | 18.4 | 12, **missed** |
+| all | | | | | 213.8 | 170, **missed** |
+
+The conversion takes 3.3 to 4.3 CPU-minutes a level against the 2.5 of the
+budget, and the stress run 9 to 11 a corner against 6. Both grew by about a
+third when the logic's kit cells came from their extraction, and the stress
+run has a second power-up, with vref late. On a machine with 2 cores,
+`.ci/run` gives `signoff run` two slots and no spare cores, so the
+command benches run one ngspice at a time and 214 CPU-minutes need at least
+107 minutes, too close to the 120-minute limit of CI. Bringing the whole-ADC
+runs back under their budget is the first thing to do before more parts are
+added.
+
+The run before, of commit a62316e with `signoff run -j 4` and four spare
+cores and with another job on two cores of the machine, took 46.5 minutes
+and 198.5 CPU-minutes. Its rows took 2175 s and its faults 537 s, of which
+the model fault's 20 samples took 9 minutes nearly one at a time. With three
+quarters of the cores for signoff the faults took 274 s, and the row phase
+ended on the conversion at ss_cold, which started 12 minutes into the run
+and ran with at most three runs at once.
 
 ## Running it
 

@@ -70,9 +70,9 @@ Each LDO regulates by the ratio of a matched `res_high_po` divider, so both rail
 
 | Corner | vdda rejection | vdda headroom | vddl rejection | vddl headroom |
 |---|---|---|---|---|
-| tt | @psrr_a:tt@ dB | @head_a:tt@ V | @psrr_l:tt@ dB | @head_l:tt@ V |
-| ss_cold | @psrr_a:ss_cold@ dB | @head_a:ss_cold@ V | @psrr_l:ss_cold@ dB | @head_l:ss_cold@ V |
-| ff_hot | @psrr_a:ff_hot@ dB | @head_a:ff_hot@ V | @psrr_l:ff_hot@ dB | @head_l:ff_hot@ V |
+| tt | 15.3 dB | 0.201 V | 29.2 dB | 0.450 V |
+| ss_cold | 1.1 dB | 0.034 V | 26.9 dB | 0.270 V |
+| ff_hot | 19.8 dB | 0.381 V | 30.7 dB | 0.629 V |
 
 At ss_cold the core LDO is in dropout at peak load, so vdda follows vdd there and rejects almost none of its ripple. The logic rail keeps over 25 dB at every corner.
 
@@ -81,58 +81,58 @@ Two power sequences are allowed:
 | Sequence | What happens | Checked by |
 |---|---|---|
 | vref settled before vdd rises, rst_n low for two cycles after the ramp | both rails follow vdd up, vddl within 0.1 V of vdda until it is let go near 1.25 V, and both regulate within one clock period of the ramp's end | rail bench (`rail_startup`, `rail_overshoot`, `logic_rail_startup`, `logic_rail_peak`), startup and stress benches from a one-period ramp |
-| vdd first, vref up to 1 µs later, rst_n raised once vref has settled | while vref is absent neither hold path acts and both rails float on leakage (vdda @float_a:tt@ V and vddl @float_l:tt@ V at tt), then both come up under the same peak limits and the flags release the reset @release:tt@ ns after vref reaches 95 % at tt (@release:ss_cold@ ns at ss_cold) | rail bench (`vref_late_rail_overshoot`, `vref_late_logic_rail_peak`), startup bench (`vref_late_boost_startup`), stress bench (`vref_late_code` and `device_stress`, whose run in this order converts a full-scale frame) |
+| vdd first, vref up to 1 µs later, rst_n raised once vref has settled | while vref is absent neither hold path acts and both rails float on leakage (vdda 0.74 V and vddl 0.32 V at tt), then both come up under the same peak limits and the flags release the reset 53 ns after vref reaches 95 % at tt (109 ns at ss_cold) | rail bench (`vref_late_rail_overshoot`, `vref_late_logic_rail_peak`), startup bench (`vref_late_boost_startup`), stress bench (`vref_late_code` and `device_stress`, whose run in this order converts a full-scale frame) |
 
 rst_n must rise only once vref has settled. The rail-good flags compare their taps with vref itself, so they check the loop's error and not the rail, and a low vref would let the logic leave reset on a rail below the 1.28 V at which its timing is signed off.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit @commit@ on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair extracted from its layout and the kit's standard cells, those of the logic among them, extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 8c9ad63 on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair extracted from its layout and the kit's standard cells, those of the logic among them, extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Sampler SFDR, −1 dBFS at 242.2 kHz | at least 70 dB (76 dB stretch) | @sampler_sfdr:tt@ dB | @sampler_sfdr:ss_cold@ dB | @sampler_sfdr:ff_hot@ dB | mixed |
-| Sampler SFDR, worst of 5 mismatch samples | at least 70 dB | @sampler_sfdr_mismatch:tt@ dB | | | mixed |
-| Pair SFDR, the pair alone into MIM loads | at least 70 dB | @pair_sfdr:tt@ dB | @pair_sfdr:ss_cold@ dB | @pair_sfdr:ff_hot@ dB | extracted (`bootstrap.toml`) |
-| Boost start-up after a one-period vdd ramp | at most 3 cycles | @boost_startup:tt@ | @boost_startup:ss_cold@ | @boost_startup:ff_hot@ | mixed |
-| Boost start-up with vref 1 µs after vdd | at most 3 cycles | @vref_late_boost_startup:tt@ | @vref_late_boost_startup:ss_cold@ | @vref_late_boost_startup:ff_hot@ | mixed |
-| Largest device voltage, whole ADC from power-up in both orders | at most 2.0 V | @device_stress:tt@ V | @device_stress:ss_cold@ V | @device_stress:ff_hot@ V | mixed |
-| Largest device voltage in the pair, fine step through each hold edge | at most 1.95 V | @pair_stress:tt@ V | @pair_stress:ss_cold@ V | @pair_stress:ff_hot@ V | mixed |
-| Largest device voltage in a lightly loaded flip-flop on vddl | at most 2.0 V | @logic_cell_stress:tt@ V | @logic_cell_stress:ss_cold@ V | @logic_cell_stress:ff_hot@ V | mixed |
-| Comparator, ±1.17 mV resolved | at most 30 ns | @comparator_resolve:tt@ ns | @comparator_resolve:ss_cold@ ns | @comparator_resolve:ff_hot@ ns | schematic |
-| Level error, eight DC levels, endpoint-corrected | at most 2 LSB | @levels:tt@ LSB | @levels:ss_cold@ LSB | @levels:ff_hot@ LSB | mixed |
-| Offset (untrimmed) | | @offset:tt@ LSB | @offset:ss_cold@ LSB | @offset:ff_hot@ LSB | mixed |
-| Gain error (untrimmed) | | @gain_error:tt@ % | @gain_error:ss_cold@ % | @gain_error:ff_hot@ % | mixed |
-| Power | at most 400 µW at tt | @power:tt@ µW | @power_ss@ µW | @power_ff@ µW | mixed |
-| Model against transistors, eight levels | at most 1 LSB | @model_agreement:tt@ LSB | @model_agreement:ss_cold@ LSB | @model_agreement:ff_hot@ LSB | model and mixed |
-| DNL, worst of 20 mismatch sets | under 0.5 LSB | @model_dnl:tt@ LSB | | | model |
-| INL, worst of 20 mismatch sets | under 1 LSB | @model_inl:tt@ LSB | | | model |
-| SNDR, −1 dBFS at 248.9 kHz, 4096 points (noise estimated) | at least 58 dB (60 dB stretch) | @model_sndr:tt@ dB | @model_sndr:ss_cold@ dB | @model_sndr:ff_hot@ dB | model |
-| Core LDO phase margin, worst load | at least 45° | @rail_phase_margin:tt@° | @rail_phase_margin:ss_cold@° | @rail_phase_margin:ff_hot@° | schematic |
-| Logic LDO phase margin, worst load | at least 45° | @logic_rail_phase_margin:tt@° | @logic_rail_phase_margin:ss_cold@° | @logic_rail_phase_margin:ff_hot@° | schematic |
-| Core rail start-up to 95 % after the ramp | at most 166.7 ns | @rail_startup:tt@ ns | @rail_startup:ss_cold@ ns | @rail_startup:ff_hot@ ns | schematic |
-| Core rail peak at power-up, vref first / vref late | at most 1.73 V | @rail_overshoot:tt@ / @vref_late_rail_overshoot:tt@ V | @rail_overshoot:ss_cold@ / @vref_late_rail_overshoot:ss_cold@ V | @rail_overshoot:ff_hot@ / @vref_late_rail_overshoot:ff_hot@ V | schematic |
-| Logic rail start-up to 95 % after the ramp | at most 166.7 ns | @logic_rail_startup:tt@ ns | @logic_rail_startup:ss_cold@ ns | @logic_rail_startup:ff_hot@ ns | schematic |
-| Logic rail peak at power-up, vref first / vref late | at most 1.40 V | @logic_rail_peak:tt@ / @vref_late_logic_rail_peak:tt@ V | @logic_rail_peak:ss_cold@ / @vref_late_logic_rail_peak:ss_cold@ V | @logic_rail_peak:ff_hot@ / @vref_late_logic_rail_peak:ff_hot@ V | schematic |
-| Logic rail against 9/8·vref, idle and peak load | within 2 % | @logic_rail_level:tt@ % | @logic_rail_level:ss_cold@ % | @logic_rail_level:ff_hot@ % | schematic |
-| Logic rail-good trip | 1.28 to 1.32 V | @logic_rail_good_trip:tt@ V | @logic_rail_good_trip:ss_cold@ V | @logic_rail_good_trip:ff_hot@ V | schematic |
-| Rails with no load, against idle load (core / logic) | within 3 % | @rail_no_load:tt@ / @logic_rail_no_load:tt@ % | @rail_no_load:ss_cold@ / @logic_rail_no_load:ss_cold@ % | @rail_no_load:ff_hot@ / @logic_rail_no_load:ff_hot@ % | schematic |
-| Level shifter edge into a phase buffer | at most 1 ns | @shifter_edge:tt@ ns | @shifter_edge:ss_cold@ ns | @shifter_edge:ff_hot@ ns | schematic |
-| Code of a frame 10 % beyond −FS | 0 | @overrange_code:tt@ | @overrange_code:ss_cold@ | @overrange_code:ff_hot@ | mixed |
-| First code with vref late, against vref first | 0 | @vref_late_code:tt@ | @vref_late_code:ss_cold@ | @vref_late_code:ff_hot@ | mixed |
-| Logic testbench failures | 0 | @logic_bench:tt@ | | | RTL |
-| Unknown outputs after reset | 0 | @logic_reset:tt@ | | | RTL |
-| Routing and DRC violations | 0 | @flow_violations:tt@ | | | flow |
-| Setup and hold slack, slow corner, 5 % derate | at least 0 | @flow_setup_slow:tt@ ns, @flow_hold_slow:tt@ ns | | | flow |
-| Setup and hold slack, fast corner, 5 % derate | at least 0 | @flow_setup_fast:tt@ ns, @flow_hold_fast:tt@ ns | | | flow |
+| Sampler SFDR, −1 dBFS at 242.2 kHz | at least 70 dB (76 dB stretch) | 79.60 dB | 80.29 dB | 82.09 dB | mixed |
+| Sampler SFDR, worst of 5 mismatch samples | at least 70 dB | 79.53 dB | | | mixed |
+| Pair SFDR, the pair alone into MIM loads | at least 70 dB | 80.09 dB | 79.83 dB | 78.40 dB | extracted (`bootstrap.toml`) |
+| Boost start-up after a one-period vdd ramp | at most 3 cycles | 1.06 | 2.08 | 1.02 | mixed |
+| Boost start-up with vref 1 µs after vdd | at most 3 cycles | 1.90 | 2.01 | 0.90 | mixed |
+| Largest device voltage, whole ADC from power-up in both orders | at most 2.0 V | 1.8283 V | 1.7953 V | 2.0001 V | mixed |
+| Largest device voltage in the pair, fine step through each hold edge | at most 1.95 V | 1.7037 V | 1.8641 V | 1.6694 V | mixed |
+| Largest device voltage in a lightly loaded flip-flop on vddl | at most 2.0 V | 1.5886 V | 1.6638 V | 1.5618 V | schematic |
+| Comparator, ±1.17 mV resolved | at most 30 ns | 0.466 ns | 0.807 ns | 0.366 ns | schematic |
+| Level error, eight DC levels, endpoint-corrected | at most 2 LSB | 0.562 LSB | 0.566 LSB | 0.710 LSB | mixed |
+| Offset (untrimmed) | | 0 LSB | 0 LSB | 0 LSB | mixed |
+| Gain error (untrimmed) | | 2.23 % | 1.78 % | 2.90 % | mixed |
+| Power | at most 400 µW at tt | 177.3 µW | 135.9 µW | 301.7 µW | mixed |
+| Model against transistors, eight levels | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and mixed |
+| DNL, worst of 20 mismatch sets | under 0.5 LSB | 0.277 LSB | | | model |
+| INL, worst of 20 mismatch sets | under 1 LSB | 0.278 LSB | | | model |
+| SNDR, −1 dBFS at 248.9 kHz, 4096 points (noise estimated) | at least 58 dB (60 dB stretch) | 60.25 dB | 60.01 dB | 59.61 dB | model |
+| Core LDO phase margin, worst load | at least 45° | 76.9° | 115.3° | 70.8° | schematic |
+| Logic LDO phase margin, worst load | at least 45° | 72.7° | 77.5° | 76.4° | schematic |
+| Core rail start-up to 95 % after the ramp | at most 166.7 ns | 21.1 ns | 87.9 ns | 3.5 ns | schematic |
+| Core rail peak at power-up, vref first / vref late | at most 1.73 V | 1.6260 / 1.6058 V | 1.5873 / 1.5845 V | 1.6346 / 1.6023 V | schematic |
+| Logic rail start-up to 95 % after the ramp | at most 166.7 ns | 0.0 ns | 22.6 ns | 0.0 ns | schematic |
+| Logic rail peak at power-up, vref first / vref late | at most 1.40 V | 1.3679 / 1.3656 V | 1.3567 / 1.3556 V | 1.3732 / 1.3683 V | schematic |
+| Logic rail against 9/8·vref, idle and peak load | within 2 % | 0.14 % | 0.10 % | 0.52 % | schematic |
+| Logic rail-good trip | 1.28 to 1.32 V | 1.2960 V | 1.2961 V | 1.2960 V | schematic |
+| Rails with no load, against idle load (core / logic) | within 3 % | 0.31 / 0.05 % | 0.41 / 0.04 % | 1.94 / 0.23 % | schematic |
+| Level shifter edge into a phase buffer | at most 1 ns | 0.175 ns | 0.174 ns | 0.178 ns | schematic |
+| Code of a frame 10 % beyond −FS | 0 | 0 | 0 | 0 | mixed |
+| First code with vref late, against vref first | 0 | 0 | 0 | 0 | mixed |
+| Logic testbench failures | 0 | 0 | | | RTL |
+| Unknown outputs after reset | 0 | 0 | | | RTL |
+| Routing and DRC violations | 0 | 0 | | | flow |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 | 0.920 ns, 1.368 ns | | | flow |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 | 8.297 ns, 0.405 ns | | | flow |
 
 The model's parameters at each corner came from its block runs in the same run:
 
 | Corner | Ctot a side | Top-plate Cp | Sampler cubic term | Comparator noise (estimate) | Model SFDR |
 |---|---|---|---|---|---|
-| tt | 4.729 pF | 112 fF (2.37 %) | −3.35e-4 V⁻² | 286 µV rms | 78.6 dB |
-| ss_cold | 5.750 pF | 115 fF (2.00 %) | −3.28e-4 V⁻² | 255 µV rms | 75.8 dB |
-| ff_hot | 3.836 pF | 118 fF (3.06 %) | −2.50e-4 V⁻² | 355 µV rms | 73.5 dB |
+| tt | 4.729 pF | 112 fF (2.37 %) | −3.69e−04 V⁻² | 286 µV rms | 77.1 dB |
+| ss_cold | 5.750 pF | 115 fF (2.00 %) | −3.42e−04 V⁻² | 255 µV rms | 74.8 dB |
+| ff_hot | 3.836 pF | 118 fF (3.07 %) | −2.76e−04 V⁻² | 356 µV rms | 72.5 dB |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. It is the preamp's output noise from `.noise` with the latch in reset as its load, integrated from 100 Hz to 100 GHz and divided by the preamp's DC gain (5.9 to 6.7). The latch's own noise is not in it. The kT/C noise is taken as 2kT over each side's Ctot + Cp. Both are drawn with fixed seeds in the model's 4096-point record. The DNL and INL come from a noiseless ramp of 32768 conversions, about 30 a code, so they are resolved to about 0.03 LSB, and the mismatch sets draw only the CDAC's capacitors.
 
@@ -160,17 +160,18 @@ Quantisation dominates, so the comparator's noise decides whether the 60 dB stre
 
 ## Power
 
-The figures are the highest of the eight levels' averages over one frame, taken at the vdd and vref pins in the conversion bench. The split by block takes the comparator's draw from the comparator bench and the LDO's own current from the rail bench (both in the same run), the CDAC drivers from the vref pin, and the rest by difference.
+The figures are the highest of the eight levels' averages over one frame, taken at the vdd and vref pins in the conversion bench. The split by block takes the comparator's draw from the comparator bench, each LDO's own current from the rail bench and the CDAC drivers from the vref pin of the conversion runs (all in the same run), and the rest by difference.
 
 | Block | tt (µW) | ss_cold (µW) | ff_hot (µW) |
 |---|---|---|---|
-| Preamp, bias and latch (from vdda, through the LDO) | 96.3 | 75.6 | 122.4 |
-| LDO error amplifier, divider, start-up and rail-good comparators | 40.9 | 31.6 | 53.9 |
-| CDAC drivers (vref) | 0.7 | 0.7 | 16.0 |
-| Logic, bootstrap pair, phase buffers and pin receivers (difference) | 5.0 | 0.9 | 7.1 |
-| Total | 142.8 | 108.9 | 199.4 |
+| Preamp, bias and latch (from vdda, through the core LDO) | 96.3 | 75.6 | 122.2 |
+| Core LDO: error amplifier, divider, bleeder, start-up and rail-good comparators | 40.8 | 31.6 | 89.4 |
+| Logic LDO: the same parts | 23.9 | 17.4 | 46.1 |
+| CDAC drivers and vref decoupling (vref) | 2.0 | 2.7 | 19.1 |
+| Logic, bootstrap pair, shifters, phase buffers and pin receivers (difference) | 14.4 | 8.6 | 24.9 |
+| Total | 177.3 | 135.9 | 301.7 |
 
-The vref draw at ff_hot is mostly leakage of the drivers and the vref decoupling at 125 °C.
+At ff_hot most of the difference and of the vref draw is leakage at 125 °C, of the kit cells and of the drivers and the vref decoupling.
 
 ## Input range
 
@@ -178,9 +179,9 @@ The top-plate parasitic scales every DAC step by Ctot/(Ctot + Cp), so the transf
 
 | Corner | Gain error | Offset | Code 1023 from | Code 0 below |
 |---|---|---|---|---|
-| tt | 2.01 % | 0 LSB | +1.174 V | −1.174 V |
+| tt | 2.23 % | 0 LSB | +1.172 V | −1.172 V |
 | ss_cold | 1.78 % | 0 LSB | +1.177 V | −1.177 V |
-| ff_hot | 2.79 % | 0.5 LSB | +1.164 V | −1.166 V |
+| ff_hot | 2.90 % | 0 LSB | +1.164 V | −1.164 V |
 
 A −1 dBFS tone (±1.07 V) never clips. An input beyond the range gives the end code, and the stress run checks this with a frame 10 % beyond negative full scale, which reads code 0 at every corner.
 
@@ -188,15 +189,17 @@ A −1 dBFS tone (±1.07 V) never clips. An input beyond the range gives the end
 
 The drawn core is the bootstrap pair, with the P side mirrored onto the N side, the main switches and their dummies in common centroid over two rows and the two boost capacitors side by side at the centre. It measures 81.72 µm × 63.20 µm (5164.7 µm²), passes DRC and LVS in `signoff/bootstrap.toml`, and its capacitance-only extraction replaces the schematic in every bench that holds it. The CDAC arrays, comparator and LDO are not drawn yet.
 
-The SAR logic goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.py`) with the 6 MHz clock and the slow (ss, −40 °C, 1.44 V) and fast (ff, 100 °C, 1.65 V) Liberty views. It places 271 cells with 2465 µm² of cell area on a 4690 µm² die, routes with no violation, and meets setup and hold at both corners with a 5 % derate. That layout is not yet part of the ADC's drawn core.
+The SAR logic goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.py`) with the 6 MHz clock and the Liberty views of its own rail: ss at −40 °C and 1.28 V for setup (the kit's slowest view, below the rail-good release) and ff at −40 °C and 1.56 V for hold (the fastest view at or above the highest vddl). It routes with no violation and meets setup and hold at both corners with a 5 % derate. That layout is not yet part of the ADC's drawn core.
 
 ![bootstrap pair](bootstrap_pair.png)
 
 ## What is not met
 
-Device stress is over the 2.0 V limit at every corner (2.1395 V at tt, 2.0686 V at ss_cold and 2.0811 V at ff_hot), and the project's own check of a lightly loaded flip-flop reads 2.0112 V at tt. In both cases the nodes between series devices inside the kit's dfrtp_1 and nand3_1 cells float during a switching edge and are kicked about 0.5 V past the 1.6 V core rail. Three designs were tried (the cells on vdd, a lower logic rail with level shifters, and the core rail), and none closed the gap. It needs a flip-flop without such floating nodes or a lower core rail, and either one changes the architecture. Both rows stay open in `signoff/pending`.
+Device stress is 0.1 mV over the 2.0 V limit at ff_hot (2.0001 V) when vref comes up 1 µs after vdd. While vref is absent, the start-up comparators and release inverters of both LDOs sit still with vdd across them, and when vref arrives they switch at the full 1.98 V, so each rising input edge lifts a high output a few mV over vdd before it falls. The worst device is the NMOS of the core LDO's release inverter. Three changes to the logic LDO's comparator were tried, and the last (a small standing current in its mirror) took that LDO from 2.0074 V to 1.984 V. The row stays open in `signoff/pending`. With vref up before vdd, the usual order, the worst device at ff_hot reads 1.982 V, and tt (1.8283 V) and ss_cold (1.7953 V) are met in both orders.
 
-The 60 dB stretch of the model SNDR is met at tt (60.30 dB) and missed at ss_cold (59.98 dB) and ff_hot (59.61 dB), because the comparator's estimated noise (255 to 355 µV) is above the 120 µV that the stretch budget allows. The 76 dB stretch of the sampler SFDR is met at every corner.
+The 60 dB stretch of the model SNDR is met at tt (60.25 dB) and ss_cold (60.01 dB) and missed at ff_hot (59.61 dB), because the comparator's estimated noise (255 to 355 µV) is above the 120 µV that the stretch budget allows. The 76 dB stretch of the sampler SFDR is met at every corner.
+
+The CDAC arrays are simulated from their schematic with estimated plate wiring, and the comparator runs without offset calibration. Both parts are still to be built.
 
 ## Curves
 

@@ -2,13 +2,14 @@
 
 `model_agreement` reads exactly its limit of 1 LSB at every corner, which looked like a missing mechanism in the model. The eight levels were chosen at code centres of an ideal converter, but with a gain error of about 2 % they no longer sit at centres of the real one. A level whose input falls a few tenths of an LSB from a transition can then convert a code apart in the model and on transistors while both are right to a fraction of an LSB.
 
-The conversion bench now sweeps the noiseless model over ±3 LSB around each level in steps of 0.05 LSB. For a level where the two agree it prints the distance to the model's nearest transition, and where they differ, the distance to the model transition that lies toward the transistors' code, which is how far the model would have to move to agree. At tt (`signoff sim signoff/naiad.toml conversion --corner tt`, kit cells extracted) four levels differ:
+The conversion bench now sweeps the noiseless model over ±3 LSB around each level in steps of 0.05 LSB. For a level where the two agree it prints the distance to the model's nearest transition, and where they differ, the distance to the model transition that lies toward the transistors' code, which is how far the model would have to move to agree. In the clean-clone `.ci/run` of commit 8c9ad63, five of the 24 levels differ by one code, and each lies within a third of an LSB of that transition:
 
-| Level (V) | Transistors | Model | Model transition toward the transistors' code |
-|---|---|---|---|
-| −1.051172 | 54 | 53 | 0.63 LSB above |
-| −0.151172 | 445 | 446 | 0.18 LSB below |
-| +0.151172 | 578 | 577 | 0.22 LSB above |
-| +1.051172 | 969 | 970 | 0.58 LSB below |
+| Corner | Level (V) | Transistors | Model | Model transition toward the transistors' code |
+|---|---|---|---|---|
+| tt | −0.151172 | 445 | 446 | 0.13 LSB below |
+| tt | +0.151172 | 578 | 577 | 0.17 LSB above |
+| ss_cold | −1.051172 | 55 | 54 | 0.32 LSB above |
+| ss_cold | +1.051172 | 968 | 969 | 0.28 LSB below |
+| ff_hot | +0.751172 | 841 | 842 | 0.08 LSB below |
 
-The pattern is odd about mid-scale, and two small effects explain it. The outer pair needs the model's span to be about 1.2 LSB wider over the 900 LSB between them, a gain about 0.13 % above the transistors'. That is what a CDAC block run gives when it misses part of the whole ADC's top-plate parasitic. The inner pair needs the transistors' codes to sit about 0.2 LSB further from mid-scale there, a step that the model does not carry. Each is under one LSB, the level errors stay within 0.71 LSB, and the remaining mismatch is traced with the extracted array, whose weights and parasitic the model will take.
+The pairs are odd about mid-scale, so two small effects explain them. At ss_cold the outer pair needs the model's span to be about 0.6 LSB wider over the 900 LSB between them, a gain about 0.07 % above the transistors'. That is what a CDAC block run gives when it misses part of the whole ADC's top-plate parasitic. At tt the inner pair needs the transistors' codes to sit about 0.15 LSB further from mid-scale, a small step that the model does not carry. Neither reaches a third of an LSB, and the level errors stay within 0.71 LSB. An earlier run at tt, before the wider shield of the bootstrap pair, showed the same inner pair at 0.18 and 0.22 LSB and the outer pair at tt at 0.63 and 0.58 LSB (`signoff sim signoff/naiad.toml conversion --corner tt`). The remaining mismatch is to be traced with the extracted array, whose weights and parasitic the model will take.
