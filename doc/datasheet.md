@@ -171,7 +171,7 @@ The figures are the highest of the eight levels' averages over one frame, taken 
 | Logic, bootstrap pair, shifters, phase buffers and pin receivers (difference) | 14.4 | 8.6 | 24.9 |
 | Total | 177.3 | 135.9 | 301.7 |
 
-At ff_hot most of the difference and of the vref draw is leakage at 125 °C, of the kit cells and of the drivers and the vref decoupling.
+Each LDO's bleeder copies the leakage of its pass device, so both LDOs draw most at ff_hot. The specification bounds power at tt only.
 
 ## Input range
 
