@@ -55,7 +55,7 @@ in Icarus with its parameters from mixed block runs at the same corner,
 | `sampler_sfdr_stretch` (stretch) | at least 76 dB | 79.60 dB | 80.29 dB | 82.09 dB | `sampler` | mixed |
 | `pair_sfdr`, the pair alone into MIM loads | at least 70 dB | 80.09 dB | 79.83 dB | 78.40 dB | `pair` (`bootstrap.toml`) | extracted |
 | `boost_startup` | at most 3 cycles | 1.06 | 2.08 | 1.02 | `startup` | mixed |
-| `device_stress`, both power-up orders | at most 2.0 V | 1.8283 V | 1.7953 V | 2.0001 V | `stress` | mixed |
+| `device_stress`, both power-up orders | at most 2.0 V | 1.8283 V | 1.7953 V | **2.0001 V, missed** | `stress` | mixed |
 | `rail_phase_margin` | at least 45° | 76.9° | 115.3° | 70.8° | `rail` | schematic |
 | `logic_rail_phase_margin` | at least 45° | 72.7° | 77.5° | 76.4° | `rail` | schematic |
 | `comparator_resolve`, ±1.17 mV | at most 30 ns | 0.466 ns | 0.807 ns | 0.366 ns | `comparator` | schematic |
@@ -68,7 +68,7 @@ in Icarus with its parameters from mixed block runs at the same corner,
 | `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.277 LSB | | | `model` | model |
 | `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.278 LSB | | | `model` | model |
 | `model_sndr`, noise estimated from `.noise` | at least 58 dB | 60.25 dB | 60.01 dB | 59.61 dB | `model` | model |
-| `model_sndr_stretch` (stretch) | at least 60 dB | 60.25 dB | 60.01 dB | 59.61 dB | `model` | model |
+| `model_sndr_stretch` (stretch) | at least 60 dB | 60.25 dB | 60.01 dB | **59.61 dB, missed** | `model` | model |
 | `logic_bench`, failures | 0 | 0 | | | `logic` | RTL |
 | `logic_reset`, unknown outputs | 0 | 0 | | | `logic` | RTL |
 | `flow_violations` | 0 | 0 | | | `flow` | flow |

@@ -96,7 +96,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 8c9a
 | Pair SFDR, the pair alone into MIM loads | at least 70 dB | 80.09 dB | 79.83 dB | 78.40 dB | extracted (`bootstrap.toml`) |
 | Boost start-up after a one-period vdd ramp | at most 3 cycles | 1.06 | 2.08 | 1.02 | mixed |
 | Boost start-up with vref 1 µs after vdd | at most 3 cycles | 1.90 | 2.01 | 0.90 | mixed |
-| Largest device voltage, whole ADC from power-up in both orders | at most 2.0 V | 1.8283 V | 1.7953 V | 2.0001 V | mixed |
+| Largest device voltage, whole ADC from power-up in both orders | at most 2.0 V | 1.8283 V | 1.7953 V | **2.0001 V** | mixed |
 | Largest device voltage in the pair, fine step through each hold edge | at most 1.95 V | 1.7037 V | 1.8641 V | 1.6694 V | mixed |
 | Largest device voltage in a lightly loaded flip-flop on vddl | at most 2.0 V | 1.5886 V | 1.6638 V | 1.5618 V | schematic |
 | Comparator, ±1.17 mV resolved | at most 30 ns | 0.466 ns | 0.807 ns | 0.366 ns | schematic |
