@@ -123,10 +123,9 @@ print first_vgs_error_pct
 * The deck is reloaded with late = 1, and the count starts at the end of
 * vref's ramp. The run stops at 4.2 us, after the track phase of the second
 * frame (3.75 to 3.92 us), which gives the settled values.
-* The step ceiling is 1 ns. At tt C3 sits on a plateau right at 95 %, and at
-* 2 ns it sat 3 mV lower than at 1 ns, just under the threshold, so the count
-* read 1.89 cycles instead of 1.36 (failure note "Vref-late start-up run needs
-* a 1 ns step ceiling").
+* The step ceiling is 1 ns. At tt C3 can sit on a plateau near 95 %, where a
+* 2 ns ceiling moved the count by half a cycle (failure note "Vref-late
+* start-up run needs a 1 ns step ceiling").
 alterparam late=1
 reset
 * reset drops the save list, and without it the run keeps every node

@@ -16,3 +16,5 @@ A capacitor on start_out slows the release, and the logic rail then runs past it
 
 With the standing current in place, the stress bench at ff_hot (`signoff sim signoff/naiad.toml stress --corner ff_hot`) read 1.984 V as the logic LDO's worst device in the vref-late run, and a new worst of 2.0001 V across the NMOS of the core LDO's release inverter (XI6), which had read 1.985 V in the run of commit a62316e. In the vref-late order every start-up comparator and release inverter of both LDOs switches while vdd already sits at 1.98 V, and each rising input edge lifts its gate's high output over vdd through the gate-drain capacitance before the output falls. Those devices hold vdd itself, with 20 mV to the limit, and the kicks of 5 to 20 mV that the default truncation tolerance and a 1 ns ceiling resolve are not converged at that level. `device_stress` therefore stays open at ff_hot in `signoff/pending` with its best figure. Closing it needs start-up logic in which no single device holds vdd while it switches (stacked devices, or slower edges into the release chain), or a hold that keeps each LDO's start-up path still until vref is present.
 
+The rail bench's peaks at ff_hot with the fix are converged: a scratch rerun of its deck from the run of commit 8c9ad63 with the step and the ceiling halved (0.1 and 0.2 ns) moved `vref_late_vddl_peak_v` from 1.36831 to 1.36837 V, `vref_late_vdda_peak_v` by 3 µV and `logic_peak_v` by 46 µV. Every figure in this note is from the schematic of the LDOs, alone in the scratch deck and the rail bench, and with the rest of the ADC (bootstrap pair and kit cells extracted) in the stress bench.
+

@@ -8,4 +8,6 @@ At ss_cold the 2 ns ceiling also let the trk flip-flop change at the first clock
 
 The second run now uses a 1 ns ceiling and stops at 4.2 µs. `reset` also drops the save list, so the first cut's second run kept every node, and the list is now given again after it.
 
+Those figures came before the bootstrap's shield was widened. With the final pair, whose boost is about 0.15 V lower, the plateau at tt lies under the threshold and C3 crosses 95 % with the pump step at 1.503 µs. The count then reads 1.8989 cycles at a 1 ns ceiling (clean-clone `.ci/run` of commit 8c9ad63) and 1.8988 at 0.5 ns (a scratch rerun of that run's deck), so it no longer sits on the edge.
+
 Every figure here is from the startup bench's mixed netlist (`signoff sim signoff/naiad.toml startup` at tt and ss_cold, and scratch reruns of its second run alone at tt with ceilings of 2, 1 and 0.5 ns and at ss_cold with more nodes saved).
