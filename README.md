@@ -164,6 +164,10 @@ command benches run one ngspice at a time and 214 CPU-minutes need at least
 runs back under their budget is the first thing to do before more parts are
 added.
 
+A second clean-clone run, of commit 711b54a, which differs from 8c9ad63
+only in documents, exited 0 with the same verdicts and the same
+`device_stress` figure in 43.6 minutes (2616 s).
+
 The run before, of commit a62316e with `signoff run -j 4` and four spare
 cores and with another job on two cores of the machine, took 46.5 minutes
 and 198.5 CPU-minutes. Its rows took 2175 s and its faults 537 s, of which
