@@ -19,11 +19,11 @@ build/logic/sar_logic.spice: build/logic/sar_logic.json naiad/netlist.py
 spice/sar_logic.spice: build/logic/sar_logic.spice
 	cp $< $@
 
+# one side of the CDAC: the parent, the unit array and the drivers
 cdac: build/cdac/cdac.spice
 
 build/cdac/cdac.spice: naiad/cdac_writer.py
-	mkdir -p build/cdac
-	$(PYTHON) -m naiad.cdac_writer $@
+	$(PYTHON) -m naiad.cdac_writer build/cdac
 
 budget:
 	$(PYTHON) -m naiad.budget

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-PARENTS = ("spice/naiad_adc.spice", "spice/comparator.spice", "spice/sar_logic.spice")
+PARENTS = ("spice/naiad_adc.spice", "spice/comparator.spice", "spice/sar_logic.spice", "spice/cdac.spice")
 CLOCK_PERIOD = 1 / 6e6
 CYCLES_PER_FRAME = 12
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset filetype=binary\n"
