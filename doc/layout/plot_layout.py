@@ -1,4 +1,4 @@
-"""Render the drawn bootstrap pair as a small PNG for the documents."""
+"""Render a drawn layout as a small PNG for the documents."""
 
 import os
 import sys
