@@ -267,6 +267,17 @@ rect m4 [expr {$left-$spine_out}] $bus_low [expr {$right+$spine_out}] $bus_high
 via2 $left [expr {[row_y 0] + $via_y}]
 rect m2 [expr {$left-0.07}] $bottom [expr {$left+0.07}] [expr {[row_y 0] + $via_y}]
 
+# substrate tap left of the vss exit, so the substrate under the array is vss
+set tap_x [expr {$left - 2.5}]
+set tap_y [expr {$bottom + 0.6}]
+rect psubdiff [expr {$tap_x-0.31}] [expr {$tap_y-0.31}] [expr {$tap_x+0.31}] [expr {$tap_y+0.31}]
+rect psubdiffcont [expr {$tap_x-0.085}] [expr {$tap_y-0.085}] [expr {$tap_x+0.085}] [expr {$tap_y+0.085}]
+rect li [expr {$tap_x-0.17}] [expr {$tap_y-0.17}] [expr {$tap_x+0.17}] [expr {$tap_y+0.17}]
+rect mcon [expr {$tap_x-0.085}] [expr {$tap_y-0.085}] [expr {$tap_x+0.085}] [expr {$tap_y+0.085}]
+rect m1 [expr {$tap_x-0.16}] [expr {$tap_y-0.16}] [expr {$tap_x+0.16}] [expr {$tap_y+0.16}]
+rect via1 [expr {$tap_x-0.13}] [expr {$tap_y-0.13}] [expr {$tap_x+0.13}] [expr {$tap_y+0.13}]
+rect m2 [expr {$tap_x-0.16}] [expr {$tap_y-0.16}] [expr {$left+0.07}] [expr {$tap_y+0.16}]
+
 # ports, at the bottom edge but for the top plate
 pin top m4 0 [expr {$bus_low + 0.3}]
 foreach net [array names pin_x] {
