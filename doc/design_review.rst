@@ -8,9 +8,9 @@ review of the plan with the core rail, and were fixed in the plan and the
 circuit. R22 to R35 came from a third review, of the plan with the logic
 rail, the drawn CDAC array and the offset calibration. The rows of that
 review that belong to the logic rail (R22, R23, R25 and R30 to R33) are
-fixed in the circuit. R24, R26 to R29, R34 and R35 belong to the array and
-the calibration, which are not built yet, and are left out of the table
-until they are. R36 to R41 came from a fourth review, of the landed logic
+fixed in the circuit. R24 and R35 belong to the drawn array and are in the
+table. R26 to R29 and R34 belong to the offset calibration, which is not
+built yet, and are left out until it is. R36 to R41 came from a fourth review, of the landed logic
 rail, its netlists and its bench logs, with the stress and rail decks rerun
 at a finer step and with vref after vdd. The last column names the test or
 run of this project that covers each finding, and the README and the
@@ -309,6 +309,20 @@ datasheet give the figures of the last clean-clone run of ``.ci/run``.
      - ``logic_rail_level`` and ``logic_rail_good_trip`` (rail bench) at
        every corner, and the flow, timed at ``ss_n40C_1v28`` and
        ``ff_n40C_1v56``.
+   * - R35
+     - Splitting ``cdac`` into the array and its drivers leaves the planted
+       CDAC fault patching a file that the decks no longer read, and a
+       listed parent ``cdac`` would hide the array's layout.
+     - medium
+     - The cell lists and ``[library]`` name ``cdac_array`` and
+       ``cdac_drivers``, and the decks and command benches take ``cdac``
+       as a parent. The fault turns one dummy of the ring into a unit of
+       step 2's a half in the writer, its netlist and the layout script
+       alike, so LVS of the array still passes and only the weights show
+       it. A missing via on one a2 column is a layout fault of its own.
+     - ``model_cdac_unit`` caught by ``model_dnl`` through the extracted
+       array, and ``layout_column_via`` caught by LVS in
+       ``signoff/cdac.toml``.
    * - R36
      - ``device_stress`` read 1.969 V at ss_cold in CI, from the default
        truncation tolerance and a 1 ns step ceiling. At a tolerance of 1
