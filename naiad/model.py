@@ -354,8 +354,11 @@ def read_noise(folder):
 
 # model runs
 
-def parameters(cdac, sampler=None, noise=None, temperature=None, vref=1.2):
-    """Parameter lines of the model, noiseless unless noise and temperature are given."""
+def parameters(cdac, sampler=None, noise=None, temperature=None, vref=1.2, gate=None):
+    """Parameter lines of the model, noiseless unless noise and temperature are given.
+
+    Without `gate` the model leaves out the comparator's gate charge.
+    """
     lines = [f"vref 0 {vref:.6g}"]
     coefficients = sampler if sampler is not None else [0.0, 1.0, 0.0, 0.0]
     lines += [f"sampler {k} {value:.9e}" for k, value in enumerate(coefficients)]
@@ -365,6 +368,10 @@ def parameters(cdac, sampler=None, noise=None, temperature=None, vref=1.2):
             lines.append(f"w_{side}u9 0 {weight:.9e}")
         else:
             lines.append(f"w_{side}{half} {step} {weight:.9e}")
+    if gate is not None:
+        lines.append(f"top_plate_f 0 {cdac['array_f'] + cdac['parasitic_f']:.9e}")
+        lines += [f"gate_volts {k} {value:.6f}" for k, value in enumerate(gate["volts"])]
+        lines += [f"gate_charge {k} {value:.9e}" for k, value in enumerate(gate["charge"])]
     if noise is not None:
         kelvin = float(temperature) + 273.15
         # both sides sample kT over their whole top-plate capacitance

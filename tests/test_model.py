@@ -60,6 +60,15 @@ def test_noiseless_parameters_have_no_noise_lines():
     assert "w_pa 1 2.500000000e-01" in text and "w_nu9 0 1.953125000e-03" in text
 
 
+def test_gate_table_lines():
+    gate = {"volts": np.array([-1.0, 0.0, 1.0]), "charge": np.array([-2e-15, 0.0, 3e-15])}
+    lines = model.parameters(ideal_cdac(), gate=gate).splitlines()
+    assert "top_plate_f 0 4.000000000e-12" in lines
+    assert "gate_volts 0 -1.000000" in lines and "gate_volts 2 1.000000" in lines
+    assert "gate_charge 0 -2.000000000e-15" in lines and "gate_charge 2 3.000000000e-15" in lines
+    assert not any(line.startswith(("top_plate_f", "gate_")) for line in model.parameters(ideal_cdac()).splitlines())
+
+
 # model runs
 
 def test_ideal_model_gives_ideal_codes(image, tmp_path):
@@ -102,3 +111,16 @@ def test_garbled_parameters_fail(image, tmp_path):
 def test_unknown_parameter_fails(image, tmp_path):
     with pytest.raises(runner.RunError):
         model.run_model(image, tmp_path, "w_pq 1 0.25\n", ["+sine", "+amplitude=1", "+cycles=3", "+count=16"])
+
+
+def test_gate_charge_moves_every_level_outward(image, tmp_path):
+    # G steps by 0.75 LSB of top-plate charge each way from mid-scale
+    step = 0.75 * levels.LSB * 4e-12
+    gate = {"volts": np.array([-1.3, -0.01, 0.01, 1.3]), "charge": np.array([-step, -step, step, step])}
+    codes = model.level_codes(image, tmp_path, model.parameters(ideal_cdac(), gate=gate))
+    assert codes == [round(levels.ideal_code(level)) + int(np.sign(level)) for level in levels.LEVELS]
+
+
+def test_gate_table_without_capacitance_fails(image, tmp_path):
+    with pytest.raises(runner.RunError):
+        model.run_model(image, tmp_path, "gate_volts 0 -1\ngate_volts 1 1\ngate_charge 0 0\ngate_charge 1 0\n", ["+sine", "+amplitude=1", "+cycles=3", "+count=16"])
