@@ -352,6 +352,79 @@ def read_noise(folder):
     return {"gain": gain, "offset_v": values["output_offset"] / gain, "rms_v": values["onoise_total"] / gain}
 
 
+# comparator gate charge
+
+# d ramps past both ends of the table, slowly enough to be quasi-static
+GATE_RAMP_VOLTS = 1.35
+GATE_TABLE_VOLTS = 1.3
+GATE_TABLE_POINTS = 105
+GATE_SETTLE_NS = 100
+GATE_RAMP_NS = 5000
+GATE_STEP_NS = 5
+
+
+def gate_deck(env, step_ns=GATE_STEP_NS):
+    """Comparator alone with clk low, its inputs ramped apart about the common mode.
+
+    Each input is driven through a 0 V source, whose current integrates to the
+    charge that the comparator draws from that top plate.
+    """
+    stop = GATE_SETTLE_NS + GATE_RAMP_NS
+
+    def ramp(sign):
+        start = COMMON_MODE - sign * GATE_RAMP_VOLTS / 2
+        end = COMMON_MODE + sign * GATE_RAMP_VOLTS / 2
+        return f"pwl(0 {start:.4f} {GATE_SETTLE_NS}n {start:.4f} {stop}n {end:.4f})"
+
+    text = deck_head(env, "comparator gate charge") + f"""
+* inputs at {COMMON_MODE} V +- d/2, d from -{GATE_RAMP_VOLTS} V to +{GATE_RAMP_VOLTS} V
+Vp srcp 0 {ramp(1)}
+Vn srcn 0 {ramp(-1)}
+Vmeterp srcp inp 0
+Vmetern srcn inn 0
+Xcomparator inp inn vss cmp_out cmp_outb vdda vss comparator
+Ccmp cmp_out vss 5f
+Ccmpb cmp_outb vss 5f
+
+* The print step is 0.5 ns. With it equal to a step ceiling of 2 or
+* 2.5 ns, ngspice crawled from the start and stopped on a time step too small.
+.options method=gear
+.control
+save inp inn vmeterp#branch vmetern#branch
+tran 0.5n {stop}n 0 {step_ns}n
+let d = v(inp) - v(inn)
+wrdata gate.txt d vmeterp#branch vmetern#branch
+.endc
+.end
+"""
+    runner.check_kit_cells(text, env["netlist"])
+    return text
+
+
+def read_gate(folder):
+    """G(d) = Qp - Qn on the table's points, zero at d = 0."""
+    time_axis, table = runner.read_table(folder / "gate.txt", 3)
+    ramping = time_axis >= GATE_SETTLE_NS * 1e-9
+    time_axis, table = time_axis[ramping], table[ramping]
+    difference = table[:, 0]
+    if np.any(np.diff(difference) <= 0):
+        raise runner.RunError("gate.txt: d does not rise through the ramp")
+    steps = np.diff(time_axis)[:, None] * (table[1:, 1:] + table[:-1, 1:]) / 2
+    charge = np.concatenate([[0.0], np.cumsum(steps[:, 0] - steps[:, 1])])
+    volts = np.linspace(-GATE_TABLE_VOLTS, GATE_TABLE_VOLTS, GATE_TABLE_POINTS)
+    if volts[0] < difference[0] or volts[-1] > difference[-1]:
+        raise runner.RunError("gate.txt: the ramp does not span the table")
+    charge = np.interp(volts, difference, charge)
+    charge -= np.interp(0.0, volts, charge)
+    return {"volts": volts, "charge": charge}
+
+
+def report_gate(gate):
+    points = (-1.2, -0.15, 0.15, 1.2)
+    values = np.interp(points, gate["volts"], gate["charge"])
+    print("comparator gate charge: " + ", ".join(f"G({d:+.2f} V) = {value * 1e15:.2f} fC" for d, value in zip(points, values)))
+
+
 # model runs
 
 def parameters(cdac, sampler=None, noise=None, temperature=None, vref=1.2, gate=None):

@@ -69,6 +69,27 @@ def test_gate_table_lines():
     assert not any(line.startswith(("top_plate_f", "gate_")) for line in model.parameters(ideal_cdac()).splitlines())
 
 
+# comparator gate charge from its ramp
+
+def test_gate_charge_from_meter_currents(tmp_path):
+    # a tanh of charge on each input, ramped as the deck ramps them
+    start = model.GATE_SETTLE_NS * 1e-9
+    time_axis = np.linspace(0, start + model.GATE_RAMP_NS * 1e-9, 20001)
+    d = -model.GATE_RAMP_VOLTS + 2 * model.GATE_RAMP_VOLTS * np.clip((time_axis - start) / (model.GATE_RAMP_NS * 1e-9), 0, 1)
+
+    def charge(volts):
+        return 8e-15 * volts + 6e-15 * np.tanh(4 * (volts - 0.9))
+
+    current_p = np.gradient(charge(0.9 + d / 2), time_axis)
+    current_n = np.gradient(charge(0.9 - d / 2), time_axis)
+    columns = [time_axis, d, time_axis, current_p, time_axis, current_n]
+    np.savetxt(tmp_path / "gate.txt", np.column_stack(columns))
+    gate = model.read_gate(tmp_path)
+    expected = charge(0.9 + gate["volts"] / 2) - charge(0.9 - gate["volts"] / 2)
+    assert len(gate["volts"]) == model.GATE_TABLE_POINTS
+    assert gate["charge"] == pytest.approx(expected, abs=2e-18)
+
+
 # model runs
 
 def test_ideal_model_gives_ideal_codes(image, tmp_path):
