@@ -87,7 +87,8 @@ def main():
     # the noiseless model at the same levels
     block_results = model.read_blocks(base / "model", tone, with_noise=False)
     image = model.compile_model(base)
-    quiet = model.parameters(block_results["cdac"], block_results["sampler"], vref=vref)
+    model.report_gate(block_results["gate"])
+    quiet = model.parameters(block_results["cdac"], block_results["sampler"], vref=vref, gate=block_results["gate"])
     predicted = model.level_codes(image, base / "model" / "levels", quiet)
     if len(predicted) != len(levels.LEVELS):
         raise runner.RunError(f"the model gave {len(predicted)} codes for {len(levels.LEVELS)} levels")
@@ -106,7 +107,7 @@ def main():
     print(f"largest difference {max(differences, key=abs):+d} LSB")
     for level, error in zip(levels.LEVELS, result["errors_lsb"]):
         print(f"level {level:+.6f} V: endpoint-corrected error {error:+.2f} LSB")
-    print(f"CPU time of the eight runs and the two block runs: {seconds / 60:.2f} min")
+    print(f"CPU time of the eight runs and the three block runs: {seconds / 60:.2f} min")
     print(f"level_error_lsb = {result['level_error_lsb']:.4f}")
     print(f"offset_lsb = {round(result['offset_lsb'], 4) + 0.0:.4f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.4f}")

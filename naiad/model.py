@@ -72,7 +72,7 @@ METER_F = 10e-9
 
 
 def cdac_deck(env):
-    """Both CDACs with the sampler and comparator on their top plates.
+    """Both CDACs with the sampler on their top plates.
 
     The top plates are first held at the common mode, where the charge that
     one side draws when every bottom plate moves gives its capacitance. Then
@@ -128,14 +128,13 @@ def cdac_deck(env):
         measures.append(f"meas tran quiet_{side}_end find v(top{side}) at={first - 1}n")
 
     text = deck_head(env, "CDAC weights") + f"""
-* sampler in hold and comparator in reset on the top plates, as in the ADC
+* sampler in hold on the top plates, as in the ADC
+* The comparator is left off, because its gate charge is far from linear in
+* the top-plate voltages. The model adds it from the comparator's own run.
 Vcm_in cm_in 0 {COMMON_MODE}
 Rsp cm_in vip 1k
 Rsn cm_in vin 1k
 Xsampler vip vin topp topn vss vss vdda vss bootstrap_pair
-Xcomparator topp topn vss cmp_out cmp_outb vdda vss comparator
-Ccmp cmp_out vss 5f
-Ccmpb cmp_outb vss 5f
 
 * top-plate hold switches of the bench, released at {release} ns
 * The P side is held through a 10 nF meter capacitor, whose settled voltage
@@ -494,14 +493,14 @@ def level_codes(image, folder, parameter_text):
 def block_jobs(env, base, with_noise):
     """Decks of the block runs of one corner, for runner.run_all, and the sampler's tone."""
     sampler_text, tone = sampler_deck(env)
-    jobs = [(base / "cdac", cdac_deck(env)), (base / "sampler", sampler_text)]
+    jobs = [(base / "cdac", cdac_deck(env)), (base / "sampler", sampler_text), (base / "gate", gate_deck(env))]
     if with_noise:
         jobs.append((base / "noise", noise_deck(env)))
     return jobs, tone
 
 
 def read_blocks(base, tone, with_noise):
-    result = {"cdac": read_cdac(base / "cdac")}
+    result = {"cdac": read_cdac(base / "cdac"), "gate": read_gate(base / "gate")}
     result["sampler"], result["delay"] = read_sampler(base / "sampler", tone)
     if with_noise:
         result["noise"] = read_noise(base / "noise")
@@ -537,15 +536,16 @@ def main():
     jobs, tone = block_jobs(env, base, with_noise=True)
     seconds = runner.run_all(jobs)
     blocks = read_blocks(base, tone, with_noise=True)
-    cdac, noise = blocks["cdac"], blocks["noise"]
+    cdac, noise, gate = blocks["cdac"], blocks["noise"], blocks["gate"]
     report_cdac(cdac)
+    report_gate(gate)
     s = blocks["sampler"]
     print(f"sampler: held = {s[0]:.3e} + {s[1]:.6f} x + {s[2]:.3e} x^2 + {s[3]:.3e} x^3, opening {blocks['delay'] * 1e9:.2f} ns after the trk edge")
     print(f"comparator (estimate from .noise of the preamp at the latch input): gain {noise['gain']:.2f}, "
           f"input-referred {noise['rms_v'] * 1e6:.1f} uV rms from {NOISE_FROM_HZ} Hz to {NOISE_TO_HZ:g} Hz, offset {noise['offset_v'] * 1e6:.1f} uV")
 
-    quiet = parameters(cdac, blocks["sampler"], vref=float(env["vref"]))
-    noisy = parameters(cdac, blocks["sampler"], noise, os.environ["SIGNOFF_TEMP"], vref=float(env["vref"]))
+    quiet = parameters(cdac, blocks["sampler"], vref=float(env["vref"]), gate=gate)
+    noisy = parameters(cdac, blocks["sampler"], noise, os.environ["SIGNOFF_TEMP"], vref=float(env["vref"]), gate=gate)
     figures = linearity.ramp(ramp_codes(image, base / "ramp", quiet))
     codes = sine_codes(image, base / "sine", noisy, seed=1)
     volts = (np.asarray(codes, dtype=float) - 511.5) * levels.LSB
