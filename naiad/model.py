@@ -72,7 +72,7 @@ METER_F = 10e-9
 
 
 def cdac_deck(env):
-    """Both CDACs with the sampler and comparator on their top plates.
+    """Both CDACs with the sampler on their top plates.
 
     The top plates are first held at the common mode, where the charge that
     one side draws when every bottom plate moves gives its capacitance. Then
@@ -128,14 +128,13 @@ def cdac_deck(env):
         measures.append(f"meas tran quiet_{side}_end find v(top{side}) at={first - 1}n")
 
     text = deck_head(env, "CDAC weights") + f"""
-* sampler in hold and comparator in reset on the top plates, as in the ADC
+* sampler in hold on the top plates, as in the ADC
+* The comparator is left off, because its gate charge is far from linear in
+* the top-plate voltages. The model adds it from the comparator's own run.
 Vcm_in cm_in 0 {COMMON_MODE}
 Rsp cm_in vip 1k
 Rsn cm_in vin 1k
 Xsampler vip vin topp topn vss vss vdda vss bootstrap_pair
-Xcomparator topp topn vss cmp_out cmp_outb vdda vss comparator
-Ccmp cmp_out vss 5f
-Ccmpb cmp_outb vss 5f
 
 * top-plate hold switches of the bench, released at {release} ns
 * The P side is held through a 10 nF meter capacitor, whose settled voltage
@@ -352,10 +351,86 @@ def read_noise(folder):
     return {"gain": gain, "offset_v": values["output_offset"] / gain, "rms_v": values["onoise_total"] / gain}
 
 
+# comparator gate charge
+
+# d ramps past both ends of the table, slowly enough to be quasi-static
+GATE_RAMP_VOLTS = 1.35
+GATE_TABLE_VOLTS = 1.3
+GATE_TABLE_POINTS = 105
+GATE_SETTLE_NS = 100
+GATE_RAMP_NS = 5000
+GATE_STEP_NS = 5
+
+
+def gate_deck(env, step_ns=GATE_STEP_NS):
+    """Comparator alone with clk low, its inputs ramped apart about the common mode.
+
+    Each input is driven through a 0 V source, whose current integrates to the
+    charge that the comparator draws from that top plate.
+    """
+    stop = GATE_SETTLE_NS + GATE_RAMP_NS
+
+    def ramp(sign):
+        start = COMMON_MODE - sign * GATE_RAMP_VOLTS / 2
+        end = COMMON_MODE + sign * GATE_RAMP_VOLTS / 2
+        return f"pwl(0 {start:.4f} {GATE_SETTLE_NS}n {start:.4f} {stop}n {end:.4f})"
+
+    text = deck_head(env, "comparator gate charge") + f"""
+* inputs at {COMMON_MODE} V +- d/2, d from -{GATE_RAMP_VOLTS} V to +{GATE_RAMP_VOLTS} V
+Vp srcp 0 {ramp(1)}
+Vn srcn 0 {ramp(-1)}
+Vmeterp srcp inp 0
+Vmetern srcn inn 0
+Xcomparator inp inn vss cmp_out cmp_outb vdda vss comparator
+Ccmp cmp_out vss 5f
+Ccmpb cmp_outb vss 5f
+
+* The print step is 0.5 ns. With it equal to a step ceiling of 2 or
+* 2.5 ns, ngspice crawled from the start and stopped on a time step too small.
+.options method=gear
+.control
+save inp inn vmeterp#branch vmetern#branch
+tran 0.5n {stop}n 0 {step_ns}n
+let d = v(inp) - v(inn)
+wrdata gate.txt d vmeterp#branch vmetern#branch
+.endc
+.end
+"""
+    runner.check_kit_cells(text, env["netlist"])
+    return text
+
+
+def read_gate(folder):
+    """G(d) = Qp - Qn on the table's points, zero at d = 0."""
+    time_axis, table = runner.read_table(folder / "gate.txt", 3)
+    ramping = time_axis >= GATE_SETTLE_NS * 1e-9
+    time_axis, table = time_axis[ramping], table[ramping]
+    difference = table[:, 0]
+    if np.any(np.diff(difference) <= 0):
+        raise runner.RunError("gate.txt: d does not rise through the ramp")
+    steps = np.diff(time_axis)[:, None] * (table[1:, 1:] + table[:-1, 1:]) / 2
+    charge = np.concatenate([[0.0], np.cumsum(steps[:, 0] - steps[:, 1])])
+    volts = np.linspace(-GATE_TABLE_VOLTS, GATE_TABLE_VOLTS, GATE_TABLE_POINTS)
+    if volts[0] < difference[0] or volts[-1] > difference[-1]:
+        raise runner.RunError("gate.txt: the ramp does not span the table")
+    charge = np.interp(volts, difference, charge)
+    charge -= np.interp(0.0, volts, charge)
+    return {"volts": volts, "charge": charge}
+
+
+def report_gate(gate):
+    points = (-1.2, -0.15, 0.15, 1.2)
+    values = np.interp(points, gate["volts"], gate["charge"])
+    print("comparator gate charge: " + ", ".join(f"G({d:+.2f} V) = {value * 1e15:.2f} fC" for d, value in zip(points, values)))
+
+
 # model runs
 
-def parameters(cdac, sampler=None, noise=None, temperature=None, vref=1.2):
-    """Parameter lines of the model, noiseless unless noise and temperature are given."""
+def parameters(cdac, sampler=None, noise=None, temperature=None, vref=1.2, gate=None):
+    """Parameter lines of the model, noiseless unless noise and temperature are given.
+
+    Without `gate` the model leaves out the comparator's gate charge.
+    """
     lines = [f"vref 0 {vref:.6g}"]
     coefficients = sampler if sampler is not None else [0.0, 1.0, 0.0, 0.0]
     lines += [f"sampler {k} {value:.9e}" for k, value in enumerate(coefficients)]
@@ -365,6 +440,10 @@ def parameters(cdac, sampler=None, noise=None, temperature=None, vref=1.2):
             lines.append(f"w_{side}u9 0 {weight:.9e}")
         else:
             lines.append(f"w_{side}{half} {step} {weight:.9e}")
+    if gate is not None:
+        lines.append(f"top_plate_f 0 {cdac['array_f'] + cdac['parasitic_f']:.9e}")
+        lines += [f"gate_volts {k} {value:.6f}" for k, value in enumerate(gate["volts"])]
+        lines += [f"gate_charge {k} {value:.9e}" for k, value in enumerate(gate["charge"])]
     if noise is not None:
         kelvin = float(temperature) + 273.15
         # both sides sample kT over their whole top-plate capacitance
@@ -414,14 +493,14 @@ def level_codes(image, folder, parameter_text):
 def block_jobs(env, base, with_noise):
     """Decks of the block runs of one corner, for runner.run_all, and the sampler's tone."""
     sampler_text, tone = sampler_deck(env)
-    jobs = [(base / "cdac", cdac_deck(env)), (base / "sampler", sampler_text)]
+    jobs = [(base / "cdac", cdac_deck(env)), (base / "sampler", sampler_text), (base / "gate", gate_deck(env))]
     if with_noise:
         jobs.append((base / "noise", noise_deck(env)))
     return jobs, tone
 
 
 def read_blocks(base, tone, with_noise):
-    result = {"cdac": read_cdac(base / "cdac")}
+    result = {"cdac": read_cdac(base / "cdac"), "gate": read_gate(base / "gate")}
     result["sampler"], result["delay"] = read_sampler(base / "sampler", tone)
     if with_noise:
         result["noise"] = read_noise(base / "noise")
@@ -457,15 +536,16 @@ def main():
     jobs, tone = block_jobs(env, base, with_noise=True)
     seconds = runner.run_all(jobs)
     blocks = read_blocks(base, tone, with_noise=True)
-    cdac, noise = blocks["cdac"], blocks["noise"]
+    cdac, noise, gate = blocks["cdac"], blocks["noise"], blocks["gate"]
     report_cdac(cdac)
+    report_gate(gate)
     s = blocks["sampler"]
     print(f"sampler: held = {s[0]:.3e} + {s[1]:.6f} x + {s[2]:.3e} x^2 + {s[3]:.3e} x^3, opening {blocks['delay'] * 1e9:.2f} ns after the trk edge")
     print(f"comparator (estimate from .noise of the preamp at the latch input): gain {noise['gain']:.2f}, "
           f"input-referred {noise['rms_v'] * 1e6:.1f} uV rms from {NOISE_FROM_HZ} Hz to {NOISE_TO_HZ:g} Hz, offset {noise['offset_v'] * 1e6:.1f} uV")
 
-    quiet = parameters(cdac, blocks["sampler"], vref=float(env["vref"]))
-    noisy = parameters(cdac, blocks["sampler"], noise, os.environ["SIGNOFF_TEMP"], vref=float(env["vref"]))
+    quiet = parameters(cdac, blocks["sampler"], vref=float(env["vref"]), gate=gate)
+    noisy = parameters(cdac, blocks["sampler"], noise, os.environ["SIGNOFF_TEMP"], vref=float(env["vref"]), gate=gate)
     figures = linearity.ramp(ramp_codes(image, base / "ramp", quiet))
     codes = sine_codes(image, base / "sine", noisy, seed=1)
     volts = (np.asarray(codes, dtype=float) - 511.5) * levels.LSB

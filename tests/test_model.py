@@ -60,6 +60,36 @@ def test_noiseless_parameters_have_no_noise_lines():
     assert "w_pa 1 2.500000000e-01" in text and "w_nu9 0 1.953125000e-03" in text
 
 
+def test_gate_table_lines():
+    gate = {"volts": np.array([-1.0, 0.0, 1.0]), "charge": np.array([-2e-15, 0.0, 3e-15])}
+    lines = model.parameters(ideal_cdac(), gate=gate).splitlines()
+    assert "top_plate_f 0 4.000000000e-12" in lines
+    assert "gate_volts 0 -1.000000" in lines and "gate_volts 2 1.000000" in lines
+    assert "gate_charge 0 -2.000000000e-15" in lines and "gate_charge 2 3.000000000e-15" in lines
+    assert not any(line.startswith(("top_plate_f", "gate_")) for line in model.parameters(ideal_cdac()).splitlines())
+
+
+# comparator gate charge from its ramp
+
+def test_gate_charge_from_meter_currents(tmp_path):
+    # a tanh of charge on each input, ramped as the deck ramps them
+    start = model.GATE_SETTLE_NS * 1e-9
+    time_axis = np.linspace(0, start + model.GATE_RAMP_NS * 1e-9, 20001)
+    d = -model.GATE_RAMP_VOLTS + 2 * model.GATE_RAMP_VOLTS * np.clip((time_axis - start) / (model.GATE_RAMP_NS * 1e-9), 0, 1)
+
+    def charge(volts):
+        return 8e-15 * volts + 6e-15 * np.tanh(4 * (volts - 0.9))
+
+    current_p = np.gradient(charge(0.9 + d / 2), time_axis)
+    current_n = np.gradient(charge(0.9 - d / 2), time_axis)
+    columns = [time_axis, d, time_axis, current_p, time_axis, current_n]
+    np.savetxt(tmp_path / "gate.txt", np.column_stack(columns))
+    gate = model.read_gate(tmp_path)
+    expected = charge(0.9 + gate["volts"] / 2) - charge(0.9 - gate["volts"] / 2)
+    assert len(gate["volts"]) == model.GATE_TABLE_POINTS
+    assert gate["charge"] == pytest.approx(expected, abs=2e-18)
+
+
 # model runs
 
 def test_ideal_model_gives_ideal_codes(image, tmp_path):
@@ -102,3 +132,16 @@ def test_garbled_parameters_fail(image, tmp_path):
 def test_unknown_parameter_fails(image, tmp_path):
     with pytest.raises(runner.RunError):
         model.run_model(image, tmp_path, "w_pq 1 0.25\n", ["+sine", "+amplitude=1", "+cycles=3", "+count=16"])
+
+
+def test_gate_charge_moves_every_level_outward(image, tmp_path):
+    # G steps by 0.75 LSB of top-plate charge each way from mid-scale
+    step = 0.75 * levels.LSB * 4e-12
+    gate = {"volts": np.array([-1.3, -0.01, 0.01, 1.3]), "charge": np.array([-step, -step, step, step])}
+    codes = model.level_codes(image, tmp_path, model.parameters(ideal_cdac(), gate=gate))
+    assert codes == [round(levels.ideal_code(level)) + int(np.sign(level)) for level in levels.LEVELS]
+
+
+def test_gate_table_without_capacitance_fails(image, tmp_path):
+    with pytest.raises(runner.RunError):
+        model.run_model(image, tmp_path, "gate_volts 0 -1\ngate_volts 1 1\ngate_charge 0 0\ngate_charge 1 0\n", ["+sine", "+amplitude=1", "+cycles=3", "+count=16"])
