@@ -60,8 +60,9 @@ datasheet give the figures of the last clean-clone run of ``.ci/run``.
        residue by about 1.7 LSB at ±1.05 V.
      - medium
      - The input pair is 8/0.25 µm, about 9 fF of gate a side.
-     - ``levels`` at the outer levels, and ``model_agreement``, since the
-       model has no gate charge and must still match the transistors.
+     - ``levels`` at the outer levels, and ``model_agreement``. The model
+       takes the gate charge from a block run of the comparator alone
+       (failure note "Comparator gate charge missing from the model").
    * - R5
      - Levels on code thresholds flip at random between a noisy model and
        silent transistors.
