@@ -66,9 +66,12 @@ CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 # 3, 2 and 1 agree within 0.05 mV. With the default, a 2 ns ceiling let the
 # frame start a cycle late at ss_cold and a 5 ns one let a flip-flop change
 # state before its clock edge, and a reltol of 2e-3 moved a code by one
-# (failure note "Conversion run over its CPU budget").
+# (failure note "Conversion run over its CPU budget"). At ss_cold a 2 ns
+# ceiling let the StrongARM's latch nodes swap within one step after a
+# decision had held for 92 ns, so the ceiling is 1 ns (failure note "A latch
+# flipped by the time step at ss_cold").
 TRUNCATION_TOLERANCE = 3
-STEP_CEILING_NS = 2
+STEP_CEILING_NS = 1
 
 
 def stimulus(vdd, vref, differential, frames, ramp=None):
