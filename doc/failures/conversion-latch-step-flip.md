@@ -1,0 +1,9 @@
+# A latch flipped by the time step at ss_cold
+
+With the comparator's gate charge in the model, `model_agreement` at ss_cold went from 1 to 2 LSB, on the level +0.151172 V alone. The transistors gave 575 there, 1.58 LSB off their own endpoint line, while the mirror level −0.151172 V gave 446 as the model predicts.
+
+We reran that level with the comparator's nodes saved. The fourth decision was correct on +2.9 mV at the latch input and had held for 92 ns. Then the StrongARM's latch nodes swapped within one 0.43 ns time step, with nothing changing at its inputs, and the logic loaded the flipped bit at the next edge. With a 1 ns step ceiling, or with trtol 1 at the 2 ns ceiling, the latch holds and the level converts to 577, the model's code. So the flip is numerical. Gear integration at a 2 ns ceiling let the step grow over the quiet latch until the held state was lost.
+
+The conversion decks now run with a 1 ns step ceiling at trtol 3. The whole conversion bench at ss_cold then gave `model_agreement` 0 and a level error of 0.42 LSB, and it took 36.7 CPU-minutes against 33.0 at the 2 ns ceiling.
+
+These figures are from scratch reruns of the conversion bench at ss_cold with the array from its schematic and the bootstrap pair and kit cells extracted, before the drawn array was taken into the runs.
