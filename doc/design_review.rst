@@ -248,6 +248,25 @@ datasheet give the figures of the last clean-clone run of ``.ci/run``.
      - ``rail_no_load`` and ``logic_rail_no_load`` (rail bench, each rail
        with no load, at most 3 % above its level at idle load) at every
        corner.
+   * - R24
+     - ``model_agreement`` reads exactly 1 LSB at every corner, its limit.
+       At tt the model's gain is about 0.2 % high, and the transistors
+       show a step of about 1 LSB around mid-scale that the model lacks
+       (445 and 578 against the model's 446 and 577 at ∓0.151 V).
+     - medium
+     - The step is the preamp's gate charge, far from linear in the
+       differential input, which the model took into its CDAC weights as
+       a linear load. The CDAC block run now leaves the comparator off, a
+       block run of the comparator alone gives its gate charge as a table,
+       and the model decides on the charge of each top plate (failure note
+       "Comparator gate charge missing from the model"). The weights and
+       the top-plate capacitance come from the extracted array. A
+       remaining difference at ss_cold was a latch flipped by the 2 ns step
+       ceiling, which is now 1 ns (failure note "A latch flipped by the
+       time step at ss_cold").
+     - ``model_agreement`` at every corner, with the per-level table of
+       the conversion bench (model minus transistors and the distance to
+       the model's nearest transition).
    * - R25
      - The clean-clone CI took 31.6 minutes and 178 CPU-minutes. ``signoff
        run -j 6`` with four ngspice runs inside each conversion bench loaded

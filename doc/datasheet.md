@@ -187,7 +187,19 @@ A −1 dBFS tone (±1.07 V) never clips. An input beyond the range gives the end
 
 ## Layout
 
-The drawn core is the bootstrap pair, with the P side mirrored onto the N side, the main switches and their dummies in common centroid over two rows and the two boost capacitors side by side at the centre. It measures 81.72 µm × 63.20 µm (5164.7 µm²), passes DRC and LVS in `signoff/bootstrap.toml`, and its capacitance-only extraction replaces the schematic in every bench that holds it. The CDAC arrays, comparator and LDO are not drawn yet.
+The drawn core is the bootstrap pair and the CDAC unit array. In the pair the P side is mirrored onto the N side, the main switches and their dummies are in common centroid over two rows, and the two boost capacitors sit side by side at the centre. It measures 81.72 µm × 63.20 µm (5164.7 µm²) and passes DRC and LVS in `signoff/bootstrap.toml`.
+
+The array holds one side's 512 units of 2 µm × 2 µm in 16 rows of 32 columns, on a 3.54 µm × 5.0 µm pitch, inside a ring of dummy units on vss. Each group takes columns or column segments placed point-symmetric about the centre, so every group's centroid is within half a pitch of it. Bottom plates are joined on metal3 along each column and leave on metal2 at the bottom edge, and the top plates are joined by metal4 straps along the rows. It measures 122.0 µm × 101.4 µm (12368 µm²) a side, and both sides use the same cell. It passes DRC and LVS in `signoff/cdac.toml`, whose `array` bench steps each group's bottom plates with the top plate floating:
+
+| Corner | Unit | Array a side | Top-plate parasitic of the array | Worst DNL from the group weights | Worst INL |
+|---|---|---|---|---|---|
+| tt | 10.13 fF | 5.184 pF | 99.3 fF (1.92 %) | 0.096 LSB | 0.107 LSB |
+| ss_cold | 12.12 fF | 6.206 pF | 99.3 fF (1.60 %) | 0.081 LSB | 0.089 LSB |
+| ff_hot | 8.40 fF | 4.300 pF | 99.3 fF (2.31 %) | 0.116 LSB | 0.128 LSB |
+
+The unit includes about 0.88 fF of fringe from its own bottom plate to the top-plate straps, which every group carries in proportion. The parasitic column is the rest of the top plate's capacitance within the array (the dummies, spines and bus), taking the terminating unit as one unit. Both drawn blocks are simulated from their capacitance-only extraction in every bench that holds them, and so every whole-ADC figure of this datasheet takes the extracted array.
+
+![CDAC unit array](cdac_array.png)
 
 The SAR logic goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.py`) with the 6 MHz clock and the Liberty views of its own rail: ss at −40 °C and 1.28 V for setup (the kit's slowest view, below the rail-good release) and ff at −40 °C and 1.56 V for hold (the fastest view at or above the highest vddl). It routes with no violation and meets setup and hold at both corners with a 5 % derate. That layout is not yet part of the ADC's drawn core.
 
@@ -199,7 +211,7 @@ Device stress is 0.1 mV over the 2.0 V limit at ff_hot (2.0001 V) when vref come
 
 The 60 dB stretch of the model SNDR is met at tt (60.25 dB) and ss_cold (60.01 dB) and missed at ff_hot (59.61 dB), because the comparator's estimated noise (255 to 355 µV) is above the 120 µV that the stretch budget allows. The 76 dB stretch of the sampler SFDR is met at every corner.
 
-The CDAC arrays are simulated from their schematic with estimated plate wiring, and the comparator runs without offset calibration. Both parts are still to be built.
+The comparator runs without offset calibration, which is still to be built.
 
 ## Curves
 
