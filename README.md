@@ -179,9 +179,10 @@ and ran with at most three runs at once.
 ## Running it
 
 The first command sets up the Python packages, builds the mapped logic and
-the CDAC netlist and draws the bootstrap pair; the second runs the main job,
-the conversion at the typical corner, with the eight DC levels on
-transistors side by side and then the noiseless model at the same levels.
+the CDAC netlists and draws the bootstrap pair and the CDAC array. The
+second runs the main job, the conversion at the typical corner, with the
+eight DC levels on transistors side by side and then the noiseless model at
+the same levels.
 The third runs the model bench, whose block runs give the model its
 parameters before Icarus runs it:
 
@@ -194,7 +195,7 @@ signoff sim signoff/naiad.toml model --corner tt
 The test command runs the unit tests, among them the Icarus test that
 forces the Johnson counter into each of its 64 states, and the second
 command signs off a configuration of `signoff/` (`.ci/run` runs both, the
-second on `naiad.toml` and `bootstrap.toml`):
+second on `naiad.toml`, `bootstrap.toml` and `cdac.toml`):
 
 ```
 make test
