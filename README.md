@@ -41,12 +41,14 @@ high R and C, ff_hot 1.98 V and 125 °C with low R and C, and vref is 1.2 V
 throughout.
 
 The netlist column says what was simulated. "Mixed" means the project's
-own blocks from their schematics, with the bootstrap pair extracted from
-its layout and the kit's standard cells, those of the logic among them,
-extracted from theirs by Magic. "Schematic" means no drawn block takes part,
-though any kit cells are still extracted. "Model" is the real-number model
-in Icarus with its parameters from mixed block runs at the same corner,
-"RTL" the logic in Icarus, and "flow" its OpenROAD layout.
+own blocks from their schematics, with the bootstrap pair and both CDAC
+unit arrays extracted from their layouts and the kit's standard cells,
+those of the logic among them, extracted from theirs by Magic, so every
+mixed figure takes the drawn array. "Schematic" means no drawn block takes
+part, though any kit cells are still extracted. "Model" is the real-number
+model in Icarus with its parameters from mixed block runs at the same
+corner, its CDAC weights among them, "RTL" the logic in Icarus, and "flow"
+its OpenROAD layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
