@@ -32,11 +32,11 @@ the CDAC unit array are drawn in Magic Tcl scripts.
 
 The datasheet (`doc/datasheet.md`) gives the pins, timing, supplies and power
 sequences, budgets, power by block, input range and curves. Every figure
-below comes from one run, `.ci/run` on a clean clone of commit 8c9ad63 on
-2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run
-signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The
-verdicts were SIGNOFF OPEN for `naiad` and SIGNOFF PASS for
-`bootstrap`. Corners: tt is 1.8 V and 27 °C, ss_cold 1.62 V and -40 °C with
+below comes from one run, `.ci/run` on a clean clone of commit 0e7443e on
+2026-12-26 (`signoff run` on `signoff/naiad.toml`, `signoff/bootstrap.toml`
+and `signoff/cdac.toml`, their `spec/values.csv` and run folders). The
+verdicts were SIGNOFF OPEN for `naiad` and SIGNOFF PASS for `bootstrap` and
+`cdac`. Corners: tt is 1.8 V and 27 °C, ss_cold 1.62 V and -40 °C with
 high R and C, ff_hot 1.98 V and 125 °C with low R and C, and vref is 1.2 V
 throughout.
 
@@ -52,25 +52,25 @@ its OpenROAD layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | 79.60 dB | 80.29 dB | 82.09 dB | `sampler` | mixed |
-| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | 79.53 dB | | | `sampler` | mixed |
-| `sampler_sfdr_stretch` (stretch) | at least 76 dB | 79.60 dB | 80.29 dB | 82.09 dB | `sampler` | mixed |
+| `sampler_sfdr`, -1 dBFS near Nyquist | at least 70 dB | 80.28 dB | 80.81 dB | 82.61 dB | `sampler` | mixed |
+| `sampler_sfdr_mismatch`, worst of 5 samples | at least 70 dB | 80.16 dB | | | `sampler` | mixed |
+| `sampler_sfdr_stretch` (stretch) | at least 76 dB | 80.28 dB | 80.81 dB | 82.61 dB | `sampler` | mixed |
 | `pair_sfdr`, the pair alone into MIM loads | at least 70 dB | 80.09 dB | 79.83 dB | 78.40 dB | `pair` (`bootstrap.toml`) | extracted |
-| `boost_startup` | at most 3 cycles | 1.06 | 2.08 | 1.02 | `startup` | mixed |
-| `device_stress`, both power-up orders | at most 2.0 V | 1.8283 V | 1.7953 V | **2.0001 V, missed** | `stress` | mixed |
+| `boost_startup` | at most 3 cycles | 1.06 | 2.09 | 1.02 | `startup` | mixed |
+| `device_stress`, both power-up orders | at most 2.0 V | 1.8283 V | 1.7960 V | **2.0002 V, missed** | `stress` | mixed |
 | `rail_phase_margin` | at least 45° | 76.9° | 115.3° | 70.8° | `rail` | schematic |
 | `logic_rail_phase_margin` | at least 45° | 72.7° | 77.5° | 76.4° | `rail` | schematic |
 | `comparator_resolve`, ±1.17 mV | at most 30 ns | 0.466 ns | 0.807 ns | 0.366 ns | `comparator` | schematic |
-| `levels_typical` | at most 2 LSB | 0.562 LSB | | | `conversion` | mixed |
-| `levels` | at most 2 LSB | 0.562 LSB | 0.566 LSB | 0.710 LSB | `conversion` | mixed |
-| `power` | at most 400 µW | 177.3 µW | | | `conversion` | mixed |
+| `levels_typical` | at most 2 LSB | 0.420 LSB | | | `conversion` | mixed |
+| `levels` | at most 2 LSB | 0.420 LSB | 0.418 LSB | 0.445 LSB | `conversion` | mixed |
+| `power` | at most 400 µW | 177.8 µW | | | `conversion` | mixed |
 | `offset` (stretch, no limit) | | 0 LSB | 0 LSB | 0 LSB | `conversion` | mixed |
-| `gain_error` (stretch, no limit) | | 2.23 % | 1.78 % | 2.90 % | `conversion` | mixed |
-| `model_agreement`, eight levels | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | `conversion` | model and mixed |
-| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.277 LSB | | | `model` | model |
-| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.278 LSB | | | `model` | model |
-| `model_sndr`, noise estimated from `.noise` | at least 58 dB | 60.25 dB | 60.01 dB | 59.61 dB | `model` | model |
-| `model_sndr_stretch` (stretch) | at least 60 dB | 60.25 dB | 60.01 dB | **59.61 dB, missed** | `model` | model |
+| `gain_error` (stretch, no limit) | | 2.90 % | 2.45 % | 3.79 % | `conversion` | mixed |
+| `model_agreement`, eight levels | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | `conversion` | model and mixed |
+| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.113 LSB | | | `model` | model |
+| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.132 LSB | | | `model` | model |
+| `model_sndr`, noise estimated from `.noise` | at least 58 dB | 60.07 dB | 60.27 dB | 59.81 dB | `model` | model |
+| `model_sndr_stretch` (stretch) | at least 60 dB | 60.07 dB | 60.27 dB | **59.81 dB, missed** | `model` | model |
 | `logic_bench`, failures | 0 | 0 | | | `logic` | RTL |
 | `logic_reset`, unknown outputs | 0 | 0 | | | `logic` | RTL |
 | `flow_violations` | 0 | 0 | | | `flow` | flow |
@@ -81,7 +81,9 @@ Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| `pair_stress`, fine step through each hold edge | at most 1.95 V | 1.7037 V | 1.8641 V | 1.6694 V | `pair_stress` | mixed |
+| `pair_stress`, fine step through each hold edge | at most 1.95 V | 1.7039 V | 1.8644 V | 1.6694 V | `pair_stress` | mixed |
+| `cdac_settle`, MSB step to 0.5 LSB | at most 75 ns | 12.2 ns | 15.8 ns | 10.0 ns | `cdac_settle` | mixed |
+| `array_dnl` (`cdac.toml`), from the extracted group weights | at most 0.5 LSB | 0.096 LSB | 0.081 LSB | 0.116 LSB | `array` | extracted |
 | `logic_cell_stress` | at most 2.0 V | 1.5886 V | 1.6638 V | 1.5618 V | `cell_stress` | schematic |
 | `shifter_edge` | at most 1 ns | 0.175 ns | 0.174 ns | 0.178 ns | `shifter` | schematic |
 | `shifter_stress` | at most 1.95 V | 1.6775 V | 1.7227 V | 1.6898 V | `shifter` | schematic |
@@ -100,7 +102,7 @@ Rows of the project's own configuration:
 | `vref_late_code`, first frame with vref late | at most 0 | 0 | 0 | 0 | `stress` | mixed |
 
 Every row of the specification is met at every corner but one.
-`device_stress` reads 2.0001 V at ff_hot, across the NMOS of the core LDO's
+`device_stress` reads 2.0002 V at ff_hot, across the NMOS of the core LDO's
 release inverter in the stress bench's second power-up, where vref comes up
 1 µs after vdd. In that order the start-up comparators and release inverters
 of both LDOs switch while vdd already sits at 1.98 V, and their edges lift a
@@ -108,75 +110,88 @@ high output a few mV over vdd. Three recorded attempts on the logic LDO's
 comparator took it from 2.0074 V to 1.984 V (failure note "Logic LDO's
 start-up comparator kicked over vdd by a late vref"), and the row is listed
 in `signoff/pending` with that figure. In the usual order, with vref first,
-the worst device at ff_hot reads 1.982 V. The hold edge of the bootstrap
+the worst device at ff_hot reads 1.985 V. The hold edge of the bootstrap
 pair, which the whole-ADC run steps over, is held by `pair_stress` with a
 converged 5 ps step (failure note "Shield overstressed by the fast discharge
-at the hold edge"). This is the first run in which the kit cells inside
-the logic are simulated from their extraction (failure note "Kit cells
-inside the logic simulated without junctions"). The model's SNDR stretch is missed at ff_hot
-(59.61 dB), because the estimated comparator noise is above the stretch
-budget. The four planted faults are caught in the same run: the swapped
-inputs of the core LDO's start-up comparator fail `rail_overshoot`, a unit
-capacitor pasted twice into the CDAC netlist fails `model_dnl`, step 9's
-flag left out of the end-of-frame clear fails `logic_bench`, and the missing
-via in the pair fails LVS.
+at the hold edge"). The model's SNDR stretch is missed at ff_hot (59.81 dB),
+because the estimated comparator noise is above the stretch budget. The
+five planted faults are caught in the same run: the swapped inputs of the
+core LDO's start-up comparator fail `rail_overshoot`, one dummy of the array
+turned into a unit of step 2 in the netlist and the layout alike fails
+`model_dnl`, step 9's flag left out of the end-of-frame clear fails
+`logic_bench`, the missing via in the pair fails LVS in `bootstrap.toml`,
+and a missing via on one a2 column of the array fails LVS in `cdac.toml`.
 
-`model_agreement` sits at 1 LSB at every corner. The conversion bench prints
-each level's transistor and model codes, and for each of the five levels
-that differ, the model transition toward the transistors' code lies 0.08 to
-0.32 LSB away (failure note "Model and transistors a code apart near a
-transition"). Each output code is now stable half a cycle before eoc rises,
-and the transistor benches read it at that edge.
+This is the first run with the drawn array in every whole-ADC bench. Its
+unit carries about 0.9 fF of fringe to the top-plate straps, so the array
+is about 9 % larger than the schematic's and the top plate carries 99 fF of
+the array's own parasitic, and the gain error rises to 2.5 to 3.8 %. Every
+row met before is still met.
+
+`model_agreement` is 0 at every corner: the 24 levels convert to the same
+code on the model and on transistors. The conversion bench prints each
+level's codes, the difference and the distance to the model's nearest
+transition, which is 0.02 to 0.48 LSB in this run. Two causes of the earlier
+differences were found. The preamp's gate charge is far from linear in the
+input and was in the model only as a linear load (failure note "Comparator
+gate charge missing from the model"), and the model now takes it from a
+block run of the comparator. A 2 ns step ceiling let a latch flip at
+ss_cold (failure note "A latch flipped by the time step at ss_cold"), and
+the conversion decks now run with a 1 ns ceiling, which gave the same eight
+codes at ss_cold as 0.5 ns. With the gate charge in the model its SFDR
+falls to 70.5 dB at tt, from the third harmonic that this charge makes, so
+the chip should show it too. The mismatch sets of `model_dnl` and
+`model_inl` run the DAC alone, without the sampler's polynomial and this
+gate charge. The nominal model with both reads an INL of 0.24, 0.22 and
+0.41 LSB at tt, ss_cold and ff_hot (model bench, printed beside the rows).
 
 ### CPU and wall time
 
-The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 43.9
-minutes of wall time (2635 s) and 213.8 CPU-minutes (12825 s of user and
-system time from `/usr/bin/time`). `signoff run` on `naiad.toml` spent
-2278 s on its rows and 274 s on its faults, and `bootstrap.toml` under a
-minute. That is over the aim of 30 minutes and over the 170 CPU-minutes of
-the budget below. The table gives each bench's CPU minutes in that run:
-for a command bench the CPU time of its ngspice runs as it prints it (the
-model bench's Icarus runs are not in it), and for a deck the wall time of
-each run from its files, which is its CPU time on a core of its own.
+The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 50.4
+minutes of wall time (3026 s) and 222.2 CPU-minutes (13330 s of user and
+system time from `/usr/bin/time`), with the cores 4.4 busy on average.
+`signoff run` on `naiad.toml` spent 2632 s on its rows and 293 s on its
+faults, and `bootstrap.toml` and `cdac.toml` under a minute each. That is
+over the aim of 30 minutes and over the 170 CPU-minutes of the budget below.
+The table gives each bench's CPU minutes in that run: for a command bench
+the CPU time of its ngspice runs as it prints it (the model bench's Icarus
+runs are not in it), and for a deck or the flow the wall time of each run
+from its files, which is its CPU time on a core of its own.
 
 | Bench | tt | ss_cold | ff_hot | Samples at tt | Total | Budget |
 |---|---|---|---|---|---|---|
-| `conversion` (eight levels and two block runs) | 28.19 | 34.34 | 26.17 | | 88.70 | 60, **missed** |
-| `sampler` | 4.42 | 4.63 | 4.14 | 22.76 (5) | 35.95 | 36 |
-| `stress` (two power-ups) | 10.06 | 10.89 | 9.13 | | 30.08 | 18, **missed** |
-| `startup` (two power-ups) | 6.84 | 7.99 | 6.39 | | 21.22 | 22 |
-| `model` | 2.42 | 2.53 | 2.25 | 4.51 (20) | 11.71 | 12 |
-| `pair_stress` | 0.83 | 0.85 | 0.74 | | 2.41 | 3 |
-| `pair` (`bootstrap.toml`) | 0.52 | 0.51 | 0.48 | | 1.51 | 2 |
-| `flow` | 1.39 | | | | 1.39 | 2 |
-| `rail` | 0.41 | 0.43 | 0.39 | | 1.23 | 1.5 |
-| `comparator` | 0.30 | 0.31 | 0.31 | | 0.91 | 1 |
-| `shifter`, `cell_stress`, `logic` | 0.10 | 0.09 | 0.09 | | 0.28 | 0.5 |
-| faults, build and tests (by difference) | | | | | 18.4 | 12, **missed** |
-| all | | | | | 213.8 | 170, **missed** |
+| `conversion` (eight levels and three block runs) | 31.70 | 37.81 | 31.26 | | 100.77 | 60, **missed** |
+| `sampler` | 4.26 | 4.76 | 4.25 | 22.54 (5) | 35.81 | 36 |
+| `stress` (two power-ups) | 9.13 | 10.27 | 8.24 | | 27.64 | 18, **missed** |
+| `startup` (two power-ups) | 6.21 | 7.73 | 5.99 | | 19.93 | 22 |
+| `model` | 2.40 | 2.59 | 2.40 | 3.63 (20) | 11.02 | 12 |
+| `pair_stress` | 0.83 | 0.84 | 0.75 | | 2.42 | 3 |
+| `pair` (`bootstrap.toml`) | 0.52 | 0.55 | 0.53 | | 1.60 | 2 |
+| `flow` | 1.22 | | | | 1.22 | 2 |
+| `rail` | 0.36 | 0.38 | 0.34 | | 1.08 | 1.5 |
+| `comparator` | 0.27 | 0.28 | 0.29 | | 0.84 | 1 |
+| `cdac_settle` | 0.16 | 0.17 | 0.16 | | 0.49 | 0.5 |
+| `shifter`, `cell_stress`, `logic`, `array` (`cdac.toml`) | 0.07 | 0.08 | 0.07 | | 0.22 | 0.5 |
+| faults, build and tests (by difference) | | | | | 19.2 | 12, **missed** |
+| all | | | | | 222.2 | 170, **missed** |
 
-The conversion takes 3.3 to 4.3 CPU-minutes a level against the 2.5 of the
-budget, and the stress run 9 to 11 a corner against 6. Both grew by about a
-third when the logic's kit cells came from their extraction, and the stress
-run has a second power-up, with vref late. On a machine with 2 cores,
-`.ci/run` gives `signoff run` two slots and no spare cores, so the
-command benches run one ngspice at a time and 214 CPU-minutes need at least
-107 minutes, too close to the 120-minute limit of CI. Bringing the whole-ADC
-runs back under their budget is the first thing to do before more parts are
-added.
+The conversion takes 3.9 to 4.7 CPU-minutes a level against the 2.5 of the
+budget. It grew by about 12 % with the 1 ns step ceiling that the latch
+flip at ss_cold called for. The drawn array adds its 100 dummies a side and
+capacitors between existing nets, and a scratch run of the conversion at tt
+with it and the 2 ns ceiling took 25.3 CPU-minutes, no more than before. The stress
+run takes 8 to 10 a corner against 6. On a machine with 2 cores, `.ci/run`
+gives `signoff run` two slots and no spare cores, so the command benches
+run one ngspice at a time and 222 CPU-minutes need at least 111 minutes,
+too close to the 120-minute limit of CI. The run on 8 cores also left half
+the machine idle while the three conversions ran, because each took only
+its own slot and the two spare cores. Bringing the whole-ADC runs back
+under their budget, and letting a conversion use the slots that signoff
+has left free, come before the offset calibration adds more.
 
-A second clean-clone run, of commit 711b54a, which differs from 8c9ad63
-only in documents, exited 0 with the same verdicts and the same
-`device_stress` figure in 43.6 minutes (2616 s).
-
-The run before, of commit a62316e with `signoff run -j 4` and four spare
-cores and with another job on two cores of the machine, took 46.5 minutes
-and 198.5 CPU-minutes. Its rows took 2175 s and its faults 537 s, of which
-the model fault's 20 samples took 9 minutes nearly one at a time. With three
-quarters of the cores for signoff the faults took 274 s, and the row phase
-ended on the conversion at ss_cold, which started 12 minutes into the run
-and ran with at most three runs at once.
+The clean-clone run before, of commit 8c9ad63 on 2026-12-25, with the array
+from its schematic and a 2 ns ceiling, took 43.9 minutes and 213.8
+CPU-minutes.
 
 ## Running it
 

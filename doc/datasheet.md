@@ -87,27 +87,27 @@ rst_n must rise only once vref has settled. The rail-good flags compare their ta
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 8c9ad63 on 2026-12-25 (`signoff run signoff/naiad.toml` and `signoff run signoff/bootstrap.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair extracted from its layout and the kit's standard cells, those of the logic among them, extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 0e7443e on 2026-12-26 (`signoff run` on `signoff/naiad.toml`, `signoff/bootstrap.toml` and `signoff/cdac.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair and both CDAC unit arrays extracted from their layouts and the kit's standard cells, those of the logic among them, extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Sampler SFDR, −1 dBFS at 242.2 kHz | at least 70 dB (76 dB stretch) | 79.60 dB | 80.29 dB | 82.09 dB | mixed |
-| Sampler SFDR, worst of 5 mismatch samples | at least 70 dB | 79.53 dB | | | mixed |
+| Sampler SFDR, −1 dBFS at 242.2 kHz | at least 70 dB (76 dB stretch) | 80.28 dB | 80.81 dB | 82.61 dB | mixed |
+| Sampler SFDR, worst of 5 mismatch samples | at least 70 dB | 80.16 dB | | | mixed |
 | Pair SFDR, the pair alone into MIM loads | at least 70 dB | 80.09 dB | 79.83 dB | 78.40 dB | extracted (`bootstrap.toml`) |
-| Boost start-up after a one-period vdd ramp | at most 3 cycles | 1.06 | 2.08 | 1.02 | mixed |
+| Boost start-up after a one-period vdd ramp | at most 3 cycles | 1.06 | 2.09 | 1.02 | mixed |
 | Boost start-up with vref 1 µs after vdd | at most 3 cycles | 1.90 | 2.01 | 0.90 | mixed |
-| Largest device voltage, whole ADC from power-up in both orders | at most 2.0 V | 1.8283 V | 1.7953 V | **2.0001 V** | mixed |
-| Largest device voltage in the pair, fine step through each hold edge | at most 1.95 V | 1.7037 V | 1.8641 V | 1.6694 V | mixed |
+| Largest device voltage, whole ADC from power-up in both orders | at most 2.0 V | 1.8283 V | 1.7960 V | **2.0002 V** | mixed |
+| Largest device voltage in the pair, fine step through each hold edge | at most 1.95 V | 1.7039 V | 1.8644 V | 1.6694 V | mixed |
 | Largest device voltage in a lightly loaded flip-flop on vddl | at most 2.0 V | 1.5886 V | 1.6638 V | 1.5618 V | schematic |
 | Comparator, ±1.17 mV resolved | at most 30 ns | 0.466 ns | 0.807 ns | 0.366 ns | schematic |
-| Level error, eight DC levels, endpoint-corrected | at most 2 LSB | 0.562 LSB | 0.566 LSB | 0.710 LSB | mixed |
+| Level error, eight DC levels, endpoint-corrected | at most 2 LSB | 0.420 LSB | 0.418 LSB | 0.445 LSB | mixed |
 | Offset (untrimmed) | | 0 LSB | 0 LSB | 0 LSB | mixed |
-| Gain error (untrimmed) | | 2.23 % | 1.78 % | 2.90 % | mixed |
-| Power | at most 400 µW at tt | 177.3 µW | 135.9 µW | 301.7 µW | mixed |
-| Model against transistors, eight levels | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and mixed |
-| DNL, worst of 20 mismatch sets | under 0.5 LSB | 0.277 LSB | | | model |
-| INL, worst of 20 mismatch sets | under 1 LSB | 0.278 LSB | | | model |
-| SNDR, −1 dBFS at 248.9 kHz, 4096 points (noise estimated) | at least 58 dB (60 dB stretch) | 60.25 dB | 60.01 dB | 59.61 dB | model |
+| Gain error (untrimmed) | | 2.90 % | 2.45 % | 3.79 % | mixed |
+| Power | at most 400 µW at tt | 177.8 µW | 136.5 µW | 302.2 µW | mixed |
+| Model against transistors, eight levels | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and mixed |
+| DNL, worst of 20 mismatch sets | under 0.5 LSB | 0.113 LSB | | | model |
+| INL, worst of 20 mismatch sets | under 1 LSB | 0.132 LSB | | | model |
+| SNDR, −1 dBFS at 248.9 kHz, 4096 points (noise estimated) | at least 58 dB (60 dB stretch) | 60.07 dB | 60.27 dB | 59.81 dB | model |
 | Core LDO phase margin, worst load | at least 45° | 76.9° | 115.3° | 70.8° | schematic |
 | Logic LDO phase margin, worst load | at least 45° | 72.7° | 77.5° | 76.4° | schematic |
 | Core rail start-up to 95 % after the ramp | at most 166.7 ns | 21.1 ns | 87.9 ns | 3.5 ns | schematic |
@@ -118,6 +118,8 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 8c9a
 | Logic rail-good trip | 1.28 to 1.32 V | 1.2960 V | 1.2961 V | 1.2960 V | schematic |
 | Rails with no load, against idle load (core / logic) | within 3 % | 0.31 / 0.05 % | 0.41 / 0.04 % | 1.94 / 0.23 % | schematic |
 | Level shifter edge into a phase buffer | at most 1 ns | 0.175 ns | 0.174 ns | 0.178 ns | schematic |
+| CDAC MSB step settled to 0.5 LSB | at most 75 ns | 12.2 ns | 15.8 ns | 10.0 ns | mixed |
+| Worst DNL of the drawn array's group weights, no mismatch | at most 0.5 LSB | 0.096 LSB | 0.081 LSB | 0.116 LSB | extracted (`cdac.toml`) |
 | Code of a frame 10 % beyond −FS | 0 | 0 | 0 | 0 | mixed |
 | First code with vref late, against vref first | 0 | 0 | 0 | 0 | mixed |
 | Logic testbench failures | 0 | 0 | | | RTL |
@@ -128,13 +130,15 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 8c9a
 
 The model's parameters at each corner came from its block runs in the same run:
 
-| Corner | Ctot a side | Top-plate Cp | Sampler cubic term | Comparator noise (estimate) | Model SFDR |
-|---|---|---|---|---|---|
-| tt | 4.729 pF | 112 fF (2.37 %) | −3.69e−04 V⁻² | 286 µV rms | 77.1 dB |
-| ss_cold | 5.750 pF | 115 fF (2.00 %) | −3.42e−04 V⁻² | 255 µV rms | 74.8 dB |
-| ff_hot | 3.836 pF | 118 fF (3.07 %) | −2.76e−04 V⁻² | 356 µV rms | 72.5 dB |
+| Corner | Ctot a side | Top-plate Cp without the comparator | Comparator gate charge G(0.15 V) | Sampler cubic term | Comparator noise (estimate) | Model SFDR |
+|---|---|---|---|---|---|---|
+| tt | 5.179 pF | 144 fF (2.78 %) | 3.48 fC | −3.42e−04 V⁻² | 286 µV rms | 70.5 dB |
+| ss_cold | 6.200 pF | 145 fF (2.34 %) | 3.72 fC | −3.22e−04 V⁻² | 255 µV rms | 72.2 dB |
+| ff_hot | 4.286 pF | 153 fF (3.58 %) | 3.14 fC | −2.53e−04 V⁻² | 356 µV rms | 74.9 dB |
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. It is the preamp's output noise from `.noise` with the latch in reset as its load, integrated from 100 Hz to 100 GHz and divided by the preamp's DC gain (5.9 to 6.7). The latch's own noise is not in it. The kT/C noise is taken as 2kT over each side's Ctot + Cp. Both are drawn with fixed seeds in the model's 4096-point record. The DNL and INL come from a noiseless ramp of 32768 conversions, about 30 a code, so they are resolved to about 0.03 LSB, and the mismatch sets draw only the CDAC's capacitors.
+The top-plate Cp is what the CDAC block run sees on a plate besides the array's units, with the sampler in hold and the comparator off. The comparator's gate charge comes from a block run of the comparator alone, whose inputs are ramped apart about the common mode, and the model decides on the charge of each top plate with it. Its curvature shifts levels near mid-scale by about 0.17 LSB outward and makes a third harmonic, which now sets the model's SFDR.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. It is the preamp's output noise from `.noise` with the latch in reset as its load, integrated from 100 Hz to 100 GHz and divided by the preamp's DC gain (5.9 to 6.7). The latch's own noise is not in it. The kT/C noise is taken as 2kT over each side's Ctot + Cp. Both are drawn with fixed seeds in the model's 4096-point record. The DNL and INL come from a noiseless ramp of 32768 conversions, about 30 a code, so they are resolved to about 0.03 LSB, and the mismatch sets draw only the CDAC's capacitors. A mismatch set runs the DAC alone, without the sampler's polynomial and the comparator's gate charge, so the DNL and INL rows leave those out. The model bench also prints the nominal model with both, which reads a DNL of 0.047, 0.042 and 0.217 LSB and an INL of 0.237, 0.220 and 0.406 LSB at tt, ss_cold and ff_hot, mostly the gate charge's S-curve about mid-scale.
 
 ## Budgets
 
@@ -160,7 +164,7 @@ Quantisation dominates, so the comparator's noise decides whether the 60 dB stre
 
 ## Power
 
-The figures are the highest of the eight levels' averages over one frame, taken at the vdd and vref pins in the conversion bench. The split by block takes the comparator's draw from the comparator bench, each LDO's own current from the rail bench and the CDAC drivers from the vref pin of the conversion runs (all in the same run), and the rest by difference.
+The figures are the highest of the eight levels' averages over one frame, taken at the vdd and vref pins in the conversion bench. The split by block takes the comparator's draw from the comparator bench, each LDO's own current from the rail bench and the CDAC drivers from the vref pin of the conversion runs, and the rest by difference. The split is from the clean-clone run of commit 8c9ad63 on 2026-12-25, with the array from its schematic. In the run named under Results the totals were 177.8 µW at tt, 136.5 µW at ss_cold and 302.2 µW at ff_hot, and the split was not redone.
 
 | Block | tt (µW) | ss_cold (µW) | ff_hot (µW) |
 |---|---|---|---|
@@ -179,9 +183,9 @@ The top-plate parasitic scales every DAC step by Ctot/(Ctot + Cp), so the transf
 
 | Corner | Gain error | Offset | Code 1023 from | Code 0 below |
 |---|---|---|---|---|
-| tt | 2.23 % | 0 LSB | +1.172 V | −1.172 V |
-| ss_cold | 1.78 % | 0 LSB | +1.177 V | −1.177 V |
-| ff_hot | 2.90 % | 0 LSB | +1.164 V | −1.164 V |
+| tt | 2.90 % | 0 LSB | +1.164 V | −1.164 V |
+| ss_cold | 2.45 % | 0 LSB | +1.169 V | −1.169 V |
+| ff_hot | 3.79 % | 0 LSB | +1.154 V | −1.154 V |
 
 A −1 dBFS tone (±1.07 V) never clips. An input beyond the range gives the end code, and the stress run checks this with a frame 10 % beyond negative full scale, which reads code 0 at every corner.
 
@@ -207,9 +211,9 @@ The SAR logic goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.p
 
 ## What is not met
 
-Device stress is 0.1 mV over the 2.0 V limit at ff_hot (2.0001 V) when vref comes up 1 µs after vdd. While vref is absent, the start-up comparators and release inverters of both LDOs sit still with vdd across them, and when vref arrives they switch at the full 1.98 V, so each rising input edge lifts a high output a few mV over vdd before it falls. The worst device is the NMOS of the core LDO's release inverter. Three changes to the logic LDO's comparator were tried, and the last (a small standing current in its mirror) took that LDO from 2.0074 V to 1.984 V. The row stays open in `signoff/pending`. With vref up before vdd, the usual order, the worst device at ff_hot reads 1.982 V, and tt (1.8283 V) and ss_cold (1.7953 V) are met in both orders.
+Device stress is 0.2 mV over the 2.0 V limit at ff_hot (2.0002 V) when vref comes up 1 µs after vdd. While vref is absent, the start-up comparators and release inverters of both LDOs sit still with vdd across them, and when vref arrives they switch at the full 1.98 V, so each rising input edge lifts a high output a few mV over vdd before it falls. The worst device is the NMOS of the core LDO's release inverter. Three changes to the logic LDO's comparator were tried, and the last (a small standing current in its mirror) took that LDO from 2.0074 V to 1.984 V. The row stays open in `signoff/pending`. With vref up before vdd, the usual order, the worst device at ff_hot reads 1.985 V, and tt (1.8283 V) and ss_cold (1.7960 V) are met in both orders.
 
-The 60 dB stretch of the model SNDR is met at tt (60.25 dB) and ss_cold (60.01 dB) and missed at ff_hot (59.61 dB), because the comparator's estimated noise (255 to 355 µV) is above the 120 µV that the stretch budget allows. The 76 dB stretch of the sampler SFDR is met at every corner.
+The 60 dB stretch of the model SNDR is met at tt (60.07 dB) and ss_cold (60.27 dB) and missed at ff_hot (59.81 dB), because the comparator's estimated noise (255 to 355 µV) is above the 120 µV that the stretch budget allows. The comparator's gate charge now also costs the model some SFDR (70.5 to 74.9 dB). The 76 dB stretch of the sampler SFDR is met at every corner.
 
 The comparator runs without offset calibration, which is still to be built.
 
