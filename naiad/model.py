@@ -520,12 +520,15 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     image = compile_model(base)
 
-    # a mismatch sample judges the DAC alone
+    # A mismatch sample judges the DAC with the comparator's gate charge,
+    # both with the sample's mismatch, and leaves the sampler out.
     if seed:
-        seconds = runner.run_all([(base / "cdac", cdac_deck(env))])
+        seconds = runner.run_all([(base / "cdac", cdac_deck(env)), (base / "gate", gate_deck(env))])
         cdac = read_cdac(base / "cdac")
+        gate = read_gate(base / "gate")
         report_cdac(cdac)
-        codes = ramp_codes(image, base / "ramp", parameters(cdac, vref=float(env["vref"])))
+        report_gate(gate)
+        codes = ramp_codes(image, base / "ramp", parameters(cdac, vref=float(env["vref"]), gate=gate))
         figures = linearity.ramp(codes)
         print(f"CPU time of the block runs: {seconds / 60:.2f} min")
         print(f"model figures, mismatch sample {seed}, noiseless ramp of {RAMP_COUNT} conversions:")
