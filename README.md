@@ -32,7 +32,7 @@ the CDAC unit array are drawn in Magic Tcl scripts.
 
 The datasheet (`doc/datasheet.md`) gives the pins, timing, supplies and power
 sequences, budgets, power by block, input range and curves. Every figure
-below comes from one run, `.ci/run` on a clean clone of commit 0e7443e on
+below comes from one run, `.ci/run` on a clean clone of commit f53791b on
 2026-12-26 (`signoff run` on `signoff/naiad.toml`, `signoff/bootstrap.toml`
 and `signoff/cdac.toml`, their `spec/values.csv` and run folders). The
 verdicts were SIGNOFF OPEN for `naiad` and SIGNOFF PASS for `bootstrap` and
@@ -67,8 +67,8 @@ its OpenROAD layout.
 | `offset` (stretch, no limit) | | 0 LSB | 0 LSB | 0 LSB | `conversion` | mixed |
 | `gain_error` (stretch, no limit) | | 2.90 % | 2.45 % | 3.79 % | `conversion` | mixed |
 | `model_agreement`, eight levels | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | `conversion` | model and mixed |
-| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.113 LSB | | | `model` | model |
-| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.132 LSB | | | `model` | model |
+| `model_dnl`, worst of 20 mismatch sets | at most 0.5 LSB | 0.115 LSB | | | `model` | model |
+| `model_inl`, worst of 20 mismatch sets | at most 1 LSB | 0.251 LSB | | | `model` | model |
 | `model_sndr`, noise estimated from `.noise` | at least 58 dB | 60.07 dB | 60.27 dB | 59.81 dB | `model` | model |
 | `model_sndr_stretch` (stretch) | at least 60 dB | 60.07 dB | 60.27 dB | **59.81 dB, missed** | `model` | model |
 | `logic_bench`, failures | 0 | 0 | | | `logic` | RTL |
@@ -140,58 +140,64 @@ ss_cold (failure note "A latch flipped by the time step at ss_cold"), and
 the conversion decks now run with a 1 ns ceiling, which gave the same eight
 codes at ss_cold as 0.5 ns. With the gate charge in the model its SFDR
 falls to 70.5 dB at tt, from the third harmonic that this charge makes, so
-the chip should show it too. The mismatch sets of `model_dnl` and
-`model_inl` run the DAC alone, without the sampler's polynomial and this
-gate charge. The nominal model with both reads an INL of 0.24, 0.22 and
-0.41 LSB at tt, ss_cold and ff_hot (model bench, printed beside the rows).
+the chip should show it too. Each mismatch set of `model_dnl` and
+`model_inl` runs the DAC and the comparator's gate charge with that set's
+mismatch, and leaves the sampler's polynomial out. The nominal model with
+the polynomial reads an INL of 0.24, 0.22 and 0.41 LSB at tt, ss_cold and
+ff_hot (model bench, printed beside the rows).
 
 ### CPU and wall time
 
-The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 50.4
-minutes of wall time (3026 s) and 222.2 CPU-minutes (13330 s of user and
-system time from `/usr/bin/time`), with the cores 4.4 busy on average.
-`signoff run` on `naiad.toml` spent 2632 s on its rows and 293 s on its
-faults, and `bootstrap.toml` and `cdac.toml` under a minute each. That is
-over the aim of 30 minutes and over the 170 CPU-minutes of the budget below.
-The table gives each bench's CPU minutes in that run: for a command bench
-the CPU time of its ngspice runs as it prints it (the model bench's Icarus
-runs are not in it), and for a deck or the flow the wall time of each run
-from its files, which is its CPU time on a core of its own.
+The whole CI run, `.ci/run` with an empty HOME on 8 cores, took 49.0
+minutes of wall time (2941 s) and 234.0 CPU-minutes (14037 s of user and
+system time from `/usr/bin/time`). `signoff run` on `naiad.toml` spent
+2563 s on its rows and 281 s on its faults, and `bootstrap.toml` and
+`cdac.toml` under a minute each. That is over the aim of 30 minutes and
+over the 170 CPU-minutes of the budget below. The table gives each bench's
+CPU minutes in that run: for a command bench the CPU time of its ngspice
+runs as it prints it (the model bench's Icarus runs are not in it), and for
+a deck or the flow the wall time of each run from its files, which is its
+CPU time on a core of its own.
 
 | Bench | tt | ss_cold | ff_hot | Samples at tt | Total | Budget |
 |---|---|---|---|---|---|---|
-| `conversion` (eight levels and three block runs) | 31.70 | 37.81 | 31.26 | | 100.77 | 60, **missed** |
-| `sampler` | 4.26 | 4.76 | 4.25 | 22.54 (5) | 35.81 | 36 |
-| `stress` (two power-ups) | 9.13 | 10.27 | 8.24 | | 27.64 | 18, **missed** |
-| `startup` (two power-ups) | 6.21 | 7.73 | 5.99 | | 19.93 | 22 |
-| `model` | 2.40 | 2.59 | 2.40 | 3.63 (20) | 11.02 | 12 |
-| `pair_stress` | 0.83 | 0.84 | 0.75 | | 2.42 | 3 |
-| `pair` (`bootstrap.toml`) | 0.52 | 0.55 | 0.53 | | 1.60 | 2 |
+| `conversion` (eight levels and three block runs) | 33.76 | 38.30 | 30.83 | | 102.89 | 60, **missed** |
+| `sampler` | 4.62 | 4.85 | 4.39 | 24.74 (5) | 38.60 | 36, **missed** |
+| `stress` (two power-ups) | 10.39 | 11.27 | 9.29 | | 30.95 | 18, **missed** |
+| `startup` (two power-ups) | 7.01 | 8.42 | 6.68 | | 22.11 | 22, **missed** |
+| `model` | 2.30 | 2.54 | 2.29 | 4.21 (20) | 11.34 | 12 |
+| `pair_stress` | 0.82 | 0.83 | 0.80 | | 2.45 | 3 |
+| `pair` (`bootstrap.toml`) | 0.52 | 0.51 | 0.47 | | 1.50 | 2 |
 | `flow` | 1.22 | | | | 1.22 | 2 |
-| `rail` | 0.36 | 0.38 | 0.34 | | 1.08 | 1.5 |
-| `comparator` | 0.27 | 0.28 | 0.29 | | 0.84 | 1 |
-| `cdac_settle` | 0.16 | 0.17 | 0.16 | | 0.49 | 0.5 |
-| `shifter`, `cell_stress`, `logic`, `array` (`cdac.toml`) | 0.07 | 0.08 | 0.07 | | 0.22 | 0.5 |
-| faults, build and tests (by difference) | | | | | 19.2 | 12, **missed** |
-| all | | | | | 222.2 | 170, **missed** |
+| `rail` | 0.40 | 0.44 | 0.35 | | 1.19 | 1.5 |
+| `comparator` | 0.30 | 0.29 | 0.32 | | 0.91 | 1 |
+| `cdac_settle` | 0.18 | 0.17 | 0.17 | | 0.52 | 0.5, **missed** |
+| `shifter`, `cell_stress`, `logic`, `array` (`cdac.toml`) | 0.08 | 0.09 | 0.07 | | 0.24 | 0.5 |
+| faults, build and tests (by difference) | | | | | 20.0 | 12, **missed** |
+| all | | | | | 234.0 | 170, **missed** |
 
-The conversion takes 3.9 to 4.7 CPU-minutes a level against the 2.5 of the
+The conversion takes 3.9 to 4.8 CPU-minutes a level against the 2.5 of the
 budget. It grew by about 12 % with the 1 ns step ceiling that the latch
 flip at ss_cold called for. The drawn array adds its 100 dummies a side and
 capacitors between existing nets, and a scratch run of the conversion at tt
-with it and the 2 ns ceiling took 25.3 CPU-minutes, no more than before. The stress
-run takes 8 to 10 a corner against 6. On a machine with 2 cores, `.ci/run`
-gives `signoff run` two slots and no spare cores, so the command benches
-run one ngspice at a time and 222 CPU-minutes need at least 111 minutes,
-too close to the 120-minute limit of CI. The run on 8 cores also left half
-the machine idle while the three conversions ran, because each took only
-its own slot and the two spare cores. Bringing the whole-ADC runs back
-under their budget, and letting a conversion use the slots that signoff
-has left free, come before the offset calibration adds more.
+with it and the 2 ns ceiling took 25.3 CPU-minutes, no more than before.
+The stress run takes 9 to 11 a corner against 6. The run before, of commit
+0e7443e, which differs only in the model bench's mismatch sets, took 222.2
+CPU-minutes and 50.4 minutes, with every deck bench 5 to 10 % faster, so
+the CPU time of one bench moves by that much from run to run with the load
+on the machine.
 
-The clean-clone run before, of commit 8c9ad63 on 2026-12-25, with the array
-from its schematic and a 2 ns ceiling, took 43.9 minutes and 213.8
-CPU-minutes.
+On a machine with 2 cores, `.ci/run` gives `signoff run` two slots and no
+spare cores, so the command benches run one ngspice at a time and 234
+CPU-minutes need at least 117 minutes, which does not leave CI well inside
+its 120-minute limit. The run on 8 cores also kept only 4 to 5 runs going
+while the three conversions ran, because each took only its own slot and
+the two spare cores. Bringing the whole-ADC runs back under their budget,
+and letting a conversion use the slots that signoff has left free, come
+before the offset calibration adds more.
+
+The clean-clone run of commit 8c9ad63 on 2026-12-25, with the array from
+its schematic and a 2 ns ceiling, took 43.9 minutes and 213.8 CPU-minutes.
 
 ## Running it
 

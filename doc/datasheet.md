@@ -87,7 +87,7 @@ rst_n must rise only once vref has settled. The rail-good flags compare their ta
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 0e7443e on 2026-12-26 (`signoff run` on `signoff/naiad.toml`, `signoff/bootstrap.toml` and `signoff/cdac.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair and both CDAC unit arrays extracted from their layouts and the kit's standard cells, those of the logic among them, extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit f53791b on 2026-12-26 (`signoff run` on `signoff/naiad.toml`, `signoff/bootstrap.toml` and `signoff/cdac.toml`, their `spec/values.csv` and run folders). The source column says what was simulated. "Mixed" means the project's own blocks from their schematics, with the bootstrap pair and both CDAC unit arrays extracted from their layouts and the kit's standard cells, those of the logic among them, extracted from theirs by Magic. "Model" means the real-number model in Icarus with parameters from mixed block runs at the same corner. "RTL" and "flow" are the logic in Icarus and its OpenROAD layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -105,8 +105,8 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 0e74
 | Gain error (untrimmed) | | 2.90 % | 2.45 % | 3.79 % | mixed |
 | Power | at most 400 µW at tt | 177.8 µW | 136.5 µW | 302.2 µW | mixed |
 | Model against transistors, eight levels | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and mixed |
-| DNL, worst of 20 mismatch sets | under 0.5 LSB | 0.113 LSB | | | model |
-| INL, worst of 20 mismatch sets | under 1 LSB | 0.132 LSB | | | model |
+| DNL, worst of 20 mismatch sets | under 0.5 LSB | 0.115 LSB | | | model |
+| INL, worst of 20 mismatch sets | under 1 LSB | 0.251 LSB | | | model |
 | SNDR, −1 dBFS at 248.9 kHz, 4096 points (noise estimated) | at least 58 dB (60 dB stretch) | 60.07 dB | 60.27 dB | 59.81 dB | model |
 | Core LDO phase margin, worst load | at least 45° | 76.9° | 115.3° | 70.8° | schematic |
 | Logic LDO phase margin, worst load | at least 45° | 72.7° | 77.5° | 76.4° | schematic |
@@ -138,7 +138,7 @@ The model's parameters at each corner came from its block runs in the same run:
 
 The top-plate Cp is what the CDAC block run sees on a plate besides the array's units, with the sampler in hold and the comparator off. The comparator's gate charge comes from a block run of the comparator alone, whose inputs are ramped apart about the common mode, and the model decides on the charge of each top plate with it. Its curvature shifts levels near mid-scale by about 0.17 LSB outward and makes a third harmonic, which now sets the model's SFDR.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. It is the preamp's output noise from `.noise` with the latch in reset as its load, integrated from 100 Hz to 100 GHz and divided by the preamp's DC gain (5.9 to 6.7). The latch's own noise is not in it. The kT/C noise is taken as 2kT over each side's Ctot + Cp. Both are drawn with fixed seeds in the model's 4096-point record. The DNL and INL come from a noiseless ramp of 32768 conversions, about 30 a code, so they are resolved to about 0.03 LSB, and the mismatch sets draw only the CDAC's capacitors. A mismatch set runs the DAC alone, without the sampler's polynomial and the comparator's gate charge, so the DNL and INL rows leave those out. The model bench also prints the nominal model with both, which reads a DNL of 0.047, 0.042 and 0.217 LSB and an INL of 0.237, 0.220 and 0.406 LSB at tt, ss_cold and ff_hot, mostly the gate charge's S-curve about mid-scale.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. It is the preamp's output noise from `.noise` with the latch in reset as its load, integrated from 100 Hz to 100 GHz and divided by the preamp's DC gain (5.9 to 6.7). The latch's own noise is not in it. The kT/C noise is taken as 2kT over each side's Ctot + Cp. Both are drawn with fixed seeds in the model's 4096-point record. The DNL and INL come from a noiseless ramp of 32768 conversions, about 30 a code, so they are resolved to about 0.03 LSB, and the mismatch sets draw the CDAC's capacitors and the comparator. A mismatch set runs the DAC and the comparator's gate charge, and leaves the sampler's polynomial out. The model bench also prints the nominal model with the polynomial, which reads a DNL of 0.047, 0.042 and 0.217 LSB and an INL of 0.237, 0.220 and 0.406 LSB at tt, ss_cold and ff_hot, mostly the gate charge's S-curve about mid-scale.
 
 ## Budgets
 
