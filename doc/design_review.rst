@@ -432,3 +432,9 @@ datasheet give the figures of the last clean-clone run of ``.ci/run``.
      - ``logic_bench`` (the code is stable from at least half a cycle
        before eoc rises until eoc has fallen, and eoc is high for one
        cycle), the flow rows, and ``levels`` at every corner.
+   * - R42
+     - With vref after vdd, device stress exceeds 2.0 V at 1.98 V and
+       −40 °C at every process corner, which no stress-bench corner runs.
+     - high
+     - None yet. The datasheet asks for vref first.
+     - ``device_stress`` in ``signoff/pending``.

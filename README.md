@@ -102,25 +102,31 @@ Rows of the project's own configuration:
 | `vref_late_code`, first frame with vref late | at most 0 | 0 | 0 | 0 | `stress` | mixed |
 
 Every row of the specification is met at every corner but one.
-`device_stress` reads 2.0002 V at ff_hot, across the NMOS of the core LDO's
-release inverter in the stress bench's second power-up, where vref comes up
-1 µs after vdd. In that order the start-up comparators and release inverters
-of both LDOs switch while vdd already sits at 1.98 V, and their edges lift a
-high output a few mV over vdd. Three recorded attempts on the logic LDO's
-comparator took it from 2.0074 V to 1.984 V (failure note "Logic LDO's
-start-up comparator kicked over vdd by a late vref"), and the row is listed
-in `signoff/pending` with that figure. In the usual order, with vref first,
-the worst device at ff_hot reads 1.985 V. The hold edge of the bootstrap
-pair, which the whole-ADC run steps over, is held by `pair_stress` with a
-converged 5 ps step (failure note "Shield overstressed by the fast discharge
-at the hold edge"). The model's SNDR stretch is missed at ff_hot (59.81 dB),
-because the estimated comparator noise is above the stretch budget. The
-five planted faults are caught in the same run: the swapped inputs of the
-core LDO's start-up comparator fail `rail_overshoot`, one dummy of the array
-turned into a unit of step 2 in the netlist and the layout alike fails
-`model_dnl`, step 9's flag left out of the end-of-frame clear fails
-`logic_bench`, the missing via in the pair fails LVS in `bootstrap.toml`,
-and a missing via on one a2 column of the array fails LVS in `cdac.toml`.
+`device_stress` is missed when vref comes up after vdd, at 1.98 V at every
+process corner and by more at -40 °C than at 125 °C. The stress bench's
+second power-up brings vref up 1 µs after vdd, and of its corners only
+ff_hot reaches 1.98 V. There it reads 2.0002 V across the NMOS of the core
+LDO's release inverter. No bench of the project runs 1.98 V at -40 °C, and
+the miss there is known from runs outside the benches, whose conditions the
+failure note "Logic LDO's start-up comparator kicked over vdd by a late
+vref" gives without figures. In that order the start-up comparators and
+release inverters of both LDOs switch while vdd already sits at 1.98 V, and
+their edges lift a high output over vdd, more in the cold. Three recorded
+attempts on the logic LDO's comparator took it from 2.0074 V to 1.984 V at
+ff_hot (same note), and the row is listed in `signoff/pending`. With vref
+settled before vdd the limit is met, and the worst device at ff_hot reads
+1.985 V, so the datasheet asks a user who must meet every row to bring vref
+up first. The hold edge of the bootstrap pair, which the whole-ADC run steps
+over, is held by `pair_stress` with a converged 5 ps step (failure note
+"Shield overstressed by the fast discharge at the hold edge"). The model's
+SNDR stretch is missed at ff_hot (59.81 dB), because the estimated
+comparator noise is above the stretch budget. The five planted faults are
+caught in the same run: the swapped inputs of the core LDO's start-up
+comparator fail `rail_overshoot`, one dummy of the array turned into a unit
+of step 2 in the netlist and the layout alike fails `model_dnl`, step 9's
+flag left out of the end-of-frame clear fails `logic_bench`, the missing via
+in the pair fails LVS in `bootstrap.toml`, and a missing via on one a2
+column of the array fails LVS in `cdac.toml`.
 
 This is the first run with the drawn array in every whole-ADC bench. Its
 unit carries about 0.9 fF of fringe to the top-plate straps, so the array

@@ -76,12 +76,12 @@ Each LDO regulates by the ratio of a matched `res_high_po` divider, so both rail
 
 At ss_cold the core LDO is in dropout at peak load, so vdda follows vdd there and rejects almost none of its ripple. The logic rail keeps over 25 dB at every corner.
 
-Two power sequences are allowed:
+Two power sequences are allowed, and only the first meets every row:
 
 | Sequence | What happens | Checked by |
 |---|---|---|
 | vref settled before vdd rises, rst_n low for two cycles after the ramp | both rails follow vdd up, vddl within 0.1 V of vdda until it is let go near 1.25 V, and both regulate within one clock period of the ramp's end | rail bench (`rail_startup`, `rail_overshoot`, `logic_rail_startup`, `logic_rail_peak`), startup and stress benches from a one-period ramp |
-| vdd first, vref up to 1 µs later, rst_n raised once vref has settled | while vref is absent neither hold path acts and both rails float on leakage (vdda 0.74 V and vddl 0.32 V at tt), then both come up under the same peak limits and the flags release the reset 53 ns after vref reaches 95 % at tt (109 ns at ss_cold) | rail bench (`vref_late_rail_overshoot`, `vref_late_logic_rail_peak`), startup bench (`vref_late_boost_startup`), stress bench (`vref_late_code` and `device_stress`, whose run in this order converts a full-scale frame) |
+| vdd first, vref up to 1 µs later, rst_n raised once vref has settled | while vref is absent neither hold path acts and both rails float on leakage (vdda 0.74 V and vddl 0.32 V at tt), then both come up under the same peak limits and the flags release the reset 53 ns after vref reaches 95 % at tt (109 ns at ss_cold). Device stress then exceeds the 2.0 V limit at 1.98 V (see What is not met), so a user who must meet every row brings vref up first | rail bench (`vref_late_rail_overshoot`, `vref_late_logic_rail_peak`), startup bench (`vref_late_boost_startup`), stress bench (`vref_late_code` and `device_stress`, whose run in this order converts a full-scale frame) |
 
 rst_n must rise only once vref has settled. The rail-good flags compare their taps with vref itself, so they check the loop's error and not the rail, and a low vref would let the logic leave reset on a rail below the 1.28 V at which its timing is signed off.
 
@@ -211,7 +211,7 @@ The SAR logic goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.p
 
 ## What is not met
 
-Device stress is 0.2 mV over the 2.0 V limit at ff_hot (2.0002 V) when vref comes up 1 µs after vdd. While vref is absent, the start-up comparators and release inverters of both LDOs sit still with vdd across them, and when vref arrives they switch at the full 1.98 V, so each rising input edge lifts a high output a few mV over vdd before it falls. The worst device is the NMOS of the core LDO's release inverter. Three changes to the logic LDO's comparator were tried, and the last (a small standing current in its mirror) took that LDO from 2.0074 V to 1.984 V. The row stays open in `signoff/pending`. With vref up before vdd, the usual order, the worst device at ff_hot reads 1.985 V, and tt (1.8283 V) and ss_cold (1.7960 V) are met in both orders.
+Device stress exceeds the 2.0 V limit when vref comes up after vdd, at 1.98 V at every process corner, and by more at −40 °C than at 125 °C. With vref settled before vdd it is met. While vref is absent, the start-up comparators and release inverters of both LDOs sit still with vdd across them. When vref arrives they switch at the full 1.98 V, and each rising input edge lifts a high output over vdd before it falls, more in the cold. Of the signed-off corners only ff_hot reaches 1.98 V, and there the stress bench reads 2.0002 V across the NMOS of the core LDO's release inverter with vref 1 µs late. No bench of this design runs 1.98 V at −40 °C, and the larger miss there is known from runs outside the benches, whose figures are not given here. Three changes to the logic LDO's comparator were tried, and the last (a small standing current in its mirror) took that LDO from 2.0074 V to 1.984 V at ff_hot (failure note "Logic LDO's start-up comparator kicked over vdd by a late vref", which also gives the conditions of the runs at −40 °C). The row stays open in `signoff/pending`. With vref up first, the worst device at ff_hot reads 1.985 V, and tt (1.8283 V) and ss_cold (1.7960 V) are met in both orders.
 
 The 60 dB stretch of the model SNDR is met at tt (60.07 dB) and ss_cold (60.27 dB) and missed at ff_hot (59.81 dB), because the comparator's estimated noise (255 to 355 µV) is above the 120 µV that the stretch budget allows. The comparator's gate charge now also costs the model some SFDR (70.5 to 74.9 dB). The 76 dB stretch of the sampler SFDR is met at every corner.
 
