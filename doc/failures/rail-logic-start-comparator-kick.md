@@ -18,16 +18,15 @@ With the standing current in place, the stress bench at ff_hot (`signoff sim sig
 
 The rail bench's peaks at ff_hot with the fix are converged: a scratch rerun of its deck from the run of commit 8c9ad63 with the step and the ceiling halved (0.1 and 0.2 ns) moved `vref_late_vddl_peak_v` from 1.36831 to 1.36837 V, `vref_late_vdda_peak_v` by 3 µV and `logic_peak_v` by 46 µV. Every figure in this note is from the schematic of the LDOs, alone in the scratch deck and the rail bench, and with the rest of the ADC (bootstrap pair and kit cells extracted) in the stress bench.
 
-
 ## The cold end of the supply
 
-The stress bench runs tt, ss_cold and ff_hot, so its power-ups reach 1.98 V only at 125 °C, and the three attempts above were judged there alone. The specification's supply and temperature ranges also meet at 1.98 V and −40 °C, and no bench of the project runs that crossing. Runs made outside the benches found the limit missed there with vref late at every process corner, by more than the stress bench's 2.0002 V at ff_hot. The kick over vdd grows in the cold. The same runs met the limit with vref settled before vdd. They are not the project's runs, so their figures are not given here. What they found, without figures:
+The stress bench runs tt, ss_cold and ff_hot, so its power-ups reach 1.98 V only at 125 °C, and the three attempts above were judged there alone. The specification's supply and temperature ranges also meet at 1.98 V and −40 °C, and no bench of the project runs that crossing. Runs made outside the benches found the limit missed there with vref late at every process corner, by more than the stress bench's 2.0002 V at ff_hot in the clean-clone `.ci/run` of commit f53791b. The kick over vdd grows in the cold. The same runs met the limit with vref settled before vdd. They are not the project's runs, so their figures are not given here. What they found, without figures:
 
-| Netlist | Process, 1.98 V, −40 °C | Worst devices, vref late |
+| Netlist | Corner, all at 1.98 V | Worst devices, vref late |
 |---|---|---|
-| whole ADC, with the pair, the arrays and the kit cells extracted and the other blocks from their schematics, 50 ps step | ss, high R and C | logic LDO's release inverters (XI3 drain-source, XI5 gate-source, XI6 gate-drain), then the core LDO's XI6 |
-| logic LDO alone, 10 µA load, 20 ps step | ff, tt and ss (ss at 125 °C too) | XI3 drain-source, XI5 gate-source |
-| core LDO alone, 60 µA load, 20 ps step | ff | XI6 drain-source |
+| whole ADC, with the pair, the arrays and the kit cells extracted and the other blocks from their schematics, 50 ps step | ss, −40 °C, high R and C | logic LDO's release inverters (XI3 drain-source, XI5 gate-source, XI6 gate-drain), then the core LDO's XI6 |
+| logic LDO alone, 10 µA load, 20 ps step | ff, tt and ss at −40 °C, and ss at 125 °C | XI3 drain-source, XI5 gate-source |
+| core LDO alone, 60 µA load, 20 ps step | ff, −40 °C | XI6 drain-source |
 
 Conditions of those runs:
 
